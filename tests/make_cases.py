@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Writes the synthetic records that tests/test_measure.py reads, into tests/cases/ (generated: rerun this
+script rather than editing them). Each record looks like an ngspice wrdata file: a header of vector names, then
+time and values on uneven time steps (5 to 15 ns, fixed seed), as the simulator's own points would be."""
+import math
+import os
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
+T0, T1 = 0.0, 80e-6
+F_TONE, F_CHOP, F_CAR = 20e3, 2.1e6 / 21, 2.1e6
+
+
+EDGE = 100e-12  # edge time of the square waves
+
+
+def times(seed=1):
+    """Uneven steps of 10 to 30 ns, plus a point at each end of every square-wave edge, as a simulator puts
+    breakpoints at a source's corners."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(10e-9, 30e-9, size=int((T1 - T0) / 10e-9) + 10)
+    t = np.concatenate(([T0], T0 + np.cumsum(steps)))
+    edges = [k / (2 * f) for f in (F_CHOP, F_CAR) for k in range(1, int(T1 * 2 * f) + 2)]
+    t = np.concatenate((t, edges, np.array(edges) + EDGE))
+    t = np.unique(np.round(t, 15))
+    return t[t <= T1 + 40e-9]
+
+
+def square(t, f, amp):
+    """+-amp square wave at f starting high at t = 0, with linear edges of EDGE: only odd harmonics of f."""
+    half = 1 / (2 * f)
+    k = np.floor(t / half)
+    frac = (t - k * half) / EDGE
+    level = np.where(k % 2 == 0, 1.0, -1.0)
+    prev = -level
+    x = np.where((frac < 1) & (k > 0), prev + (level - prev) * np.minimum(frac, 1), level)
+    return amp * x
+
+
+def write(name, cols, t, n_rows=None, cut_last=False):
+    os.makedirs(CASES, exist_ok=True)
+    path = os.path.join(CASES, name)
+    names = ["time"] + list(cols)
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        rows = len(t) if n_rows is None else n_rows
+        for k in range(rows):
+            vals = [t[k]] + [cols[c][k] for c in cols]
+            line = " ".join("%.10g" % v for v in vals)
+            if cut_last and k == rows - 1:
+                line = " ".join(line.split()[:2])
+            f.write(line + "\n")
+    return path
+
+
+def main():
+    t = times()
+    w = 2 * math.pi * F_TONE
+    # PSRR: 100 mV of supply tone, 100 uV of output tone (60.000 dB), plus chop and carrier square waves whose
+    # harmonics fall on no multiple of 20 kHz but their own (odd multiples of 100 kHz and 2.1 MHz)
+    sup = 5.0 + 0.1 * np.sin(w * t)
+    outp = 2.5 + 1e-4 / 2 * np.sin(w * t + 0.3) + square(t, F_CAR, 2.5) + 0.01 * square(t, F_CHOP, 1)
+    outn = 2.5 - 1e-4 / 2 * np.sin(w * t + 0.3) - square(t, F_CAR, 2.5) + 0.01 * square(t, F_CHOP, 1)
+    cols = {"v(outp)": outp, "v(outn)": outn, "v(pvdd_src)": sup}
+    write("psrr_60db.dat", cols, t)
+    # swapped bins: the output's tone sits at 40 kHz (the next bin) and at the chop rate; nothing at 20 kHz
+    outp2 = 2.5 + 0.5 * np.sin(2 * w * t) + 0.2 * np.sin(2 * math.pi * F_CHOP * t)
+    write("psrr_next_bin.dat", {"v(outp)": outp2, "v(outn)": np.full_like(t, 2.5), "v(pvdd_src)": sup}, t)
+    # the same record with the supply and output columns swapped: the tone is then 60 dB up, PSRR reads -60 dB
+    write("psrr_swapped_columns.dat", {"v(outp)": sup, "v(outn)": np.zeros_like(t), "v(pvdd_src)": outp - outn}, t)
+    # truncated: the file stops at 60 us, inside the 25..75 us window
+    n60 = int(np.searchsorted(t, 60e-6))
+    write("psrr_short.dat", cols, t, n_rows=n60)
+    # truncated mid-row: the last line has two of four columns
+    write("psrr_cut_row.dat", cols, t, cut_last=True)
+    # power: input 0.46 V per side at 20 kHz, output 3.7 V peak differential (gain 4.0217 = 12.088 dB), load
+    # current 0.354 A peak in 8 ohm (0.5013 W), PVDD 5 V delivering 0.6 W, AVDD 1.8 V delivering 18 mW
+    inp = 0.9 + 0.46 * np.sin(w * t)
+    inn = 0.9 - 0.46 * np.sin(w * t)
+    vo = 3.7 * np.sin(w * t - 0.2)
+    il = 0.354 * np.sin(w * t - 0.5)
+    cols = {"v(inp)": inp, "v(inn)": inn, "v(outp)": 2.5 + vo / 2, "v(outn)": 2.5 - vo / 2, "i(vload)": il,
+            "v(pvdd_src)": np.full_like(t, 5.0), "ipvdd": np.full_like(t, 0.12),
+            "v(avdd)": np.full_like(t, 1.8), "iavdd": np.full_like(t, 0.01)}
+    write("power_known.dat", cols, t)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,89 @@
+"""tools/measure.py on synthetic records with known answers (written by tests/make_cases.py into tests/cases/)."""
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import measure  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+WIN = ["--start", "25e-6", "--stop", "75e-6", "--tone", "20e3", "--chop", "100e3", "--carrier", "2.1e6"]
+
+
+def run(*args):
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "measure.py")] + list(args),
+                       capture_output=True, text=True)
+    figs = {}
+    for line in r.stdout.splitlines():
+        k, _, v = line.partition(" = ")
+        figs[k] = float(v)
+    return r.returncode, figs, r.stderr
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def test_psrr_known_answer():
+    rc, f, err = run("psrr", case("psrr_60db.dat"), *WIN)
+    assert rc == 0, err
+    assert f["psrr_db"] == pytest.approx(60.0, abs=0.01)
+    assert f["supply_tone_v"] == pytest.approx(0.1, rel=1e-4)
+
+
+def test_next_bin_and_chop_tone_read_nothing_at_20k():
+    rec = measure.read_record(case("psrr_next_bin.dat"))
+    t, x = rec["time"], rec["v(outp)"]
+    assert abs(measure.tone(t, x, 25e-6, 75e-6, 20e3)) < 1e-6
+    assert abs(measure.tone(t, x, 25e-6, 75e-6, 40e3)) == pytest.approx(0.5, rel=1e-4)
+    assert abs(measure.tone(t, x, 25e-6, 75e-6, 100e3)) == pytest.approx(0.2, rel=1e-4)
+
+
+def test_swapped_columns_read_negative():
+    rc, f, err = run("psrr", case("psrr_swapped_columns.dat"), *WIN)
+    assert rc == 0, err
+    assert f["psrr_db"] == pytest.approx(-60.0, abs=0.01)
+
+
+def test_truncated_record_is_refused():
+    rc, f, err = run("psrr", case("psrr_short.dat"), *WIN)
+    assert rc == 2 and "truncated" in err and not f
+
+
+def test_cut_row_is_refused():
+    rc, f, err = run("psrr", case("psrr_cut_row.dat"), *WIN)
+    assert rc == 2 and "columns" in err and not f
+
+
+def test_missing_column_is_refused():
+    rc, f, err = run("psrr", case("psrr_60db.dat"), *WIN, "--supply", "v(pvdd)")
+    assert rc == 2 and "missing" in err and not f
+
+
+@pytest.mark.parametrize("stop", ["74e-6", "75.1e-6", "72.5e-6"])
+def test_incoherent_window_is_refused(stop):
+    args = list(WIN)
+    args[args.index("75e-6")] = stop
+    rc, f, err = run("psrr", case("psrr_60db.dat"), *args)
+    assert rc == 2 and "refused" in err and not f
+
+
+def test_div20_chop_needs_200us():
+    # review R11: 50 us holds 5.25 periods of the 105 kHz chop
+    with pytest.raises(measure.MeasureError):
+        measure.check_window(25e-6, 75e-6, {"tone": 20e3, "chop": 2.1e6 / 20, "carrier": 2.1e6})
+    measure.check_window(25e-6, 225e-6, {"tone": 20e3, "chop": 2.1e6 / 20, "carrier": 2.1e6})
+
+
+def test_power_known_answer():
+    rc, f, err = run("power", case("power_known.dat"), *WIN, "--rload", "8")
+    assert rc == 0, err
+    assert f["gain_db"] == pytest.approx(20 * math.log10(3.7 / 0.92), abs=1e-3)
+    assert f["pout_w"] == pytest.approx(0.354 ** 2 / 2 * 8, rel=1e-3)
+    assert f["pin_w"] == pytest.approx(0.6 + 0.018, rel=1e-6)
+    assert f["eff_pct"] == pytest.approx(100 * 0.354 ** 2 / 2 * 8 / 0.618, rel=1e-3)
+    assert f["mod_depth"] == pytest.approx(3.7 / 5.0, rel=1e-4)

@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""Measurements on ngspice records (wrdata with wr_singlescale and wr_vecnames: a header line of vector names,
+then one row per time point, time first).
+
+The tone is taken by a coherent single-bin DFT on the simulator's own time points: the record is treated as
+piecewise linear between points, and each segment's integral against exp(-j w t) is done exactly, so uneven steps
+and the sharp edges of the +-PVDD bridge output are handled without resampling. A window must hold whole periods
+of the tone, of the chop and of the carrier (review finding R11): otherwise their residues leak into the bin and
+the figure means nothing, so the window is refused.
+
+  measure.py psrr  FILE --start S --stop S --tone F --chop F --carrier F [--out A B] [--supply NAME]
+  measure.py power FILE --start S --stop S --tone F --chop F --carrier F --rload R [--out A B] [--in A B]
+                   [--load-current NAME] [--supplies V:I,V:I]
+
+psrr prints psrr_db (= 20 log10 |supply tone| / |differential output tone|) and the two amplitudes.
+power prints gain_db (differential output over differential input at the tone), pout_w (mean i^2 R in the load),
+pin_w (mean v*i summed over the supplies), eff_pct and mod_depth (output tone amplitude over the mean PVDD).
+Exit status 2 with a message on stderr for a refused window, a truncated record, a missing column or a bad number.
+"""
+import argparse
+import math
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_record(path):
+    """Header of names, then rows of numbers; returns {name: array}. Refuses ragged or non-numeric rows."""
+    try:
+        with open(path) as f:
+            header = f.readline().split()
+            rows = [line.split() for line in f if line.strip()]
+    except OSError as e:
+        raise MeasureError("cannot read %s: %s" % (path, e))
+    if not header or header[0].lower() != "time":
+        raise MeasureError("%s: first column must be time, header is %r" % (path, header[:3]))
+    if len(rows) < 2:
+        raise MeasureError("%s: no data rows" % path)
+    for i, r in enumerate(rows):
+        if len(r) != len(header):
+            raise MeasureError("%s: row %d has %d columns, header has %d (truncated file?)"
+                               % (path, i + 2, len(r), len(header)))
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as e:
+        raise MeasureError("%s: not a number: %s" % (path, e))
+    if not np.all(np.isfinite(data)):
+        raise MeasureError("%s: a value is not finite" % path)
+    t = data[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("%s: time goes backwards" % path)
+    return {name.lower(): data[:, k] for k, name in enumerate(header)}
+
+
+def column(rec, name):
+    key = name.lower()
+    if key not in rec:
+        raise MeasureError("column %s missing; have %s" % (name, ", ".join(sorted(rec))))
+    return rec[key]
+
+
+def check_window(start, stop, freqs, tol=1e-6):
+    """Every frequency must fit a whole number of periods in the window."""
+    if stop <= start:
+        raise MeasureError("window stop %g is not after start %g" % (stop, start))
+    span = stop - start
+    for name, f in freqs.items():
+        if f is None:
+            continue
+        n = span * f
+        if abs(n - round(n)) > tol * max(1.0, n) or round(n) < 1:
+            raise MeasureError("window of %g s holds %.6f periods of the %s (%g Hz): not whole, refused"
+                               % (span, n, name, f))
+
+
+def clip(t, x, start, stop):
+    """The record inside [start, stop], with end points put in by linear interpolation."""
+    if t[0] > start + 1e-15 or t[-1] < stop - 1e-15:
+        raise MeasureError("record spans %g..%g s, window %g..%g s: truncated" % (t[0], t[-1], start, stop))
+    inside = (t > start) & (t < stop)
+    tt = np.concatenate(([start], t[inside], [stop]))
+    xx = np.concatenate(([np.interp(start, t, x)], x[inside], [np.interp(stop, t, x)]))
+    keep = np.concatenate(([True], np.diff(tt) > 0))
+    return tt[keep], xx[keep]
+
+
+def tone(t, x, start, stop, f):
+    """Complex amplitude of x at f over the window: (2/T) integral x(t) exp(-j w t) dt, x linear between points."""
+    tt, xx = clip(t, x, start, stop)
+    w = 2 * math.pi * f
+    t0, t1 = tt[:-1], tt[1:]
+    x0, x1 = xx[:-1], xx[1:]
+    h = t1 - t0
+    slope = (x1 - x0) / h
+    e0, e1 = np.exp(-1j * w * t0), np.exp(-1j * w * t1)
+    # integral over a segment of (x0 + s (t - t0)) e^{-jwt}: exact for a line
+    seg = (1j / w) * (x1 * e1 - x0 * e0) + (slope / w ** 2) * (e1 - e0)
+    return 2.0 / (stop - start) * np.sum(seg)
+
+
+def mean(t, x, start, stop):
+    tt, xx = clip(t, x, start, stop)
+    return np.sum(0.5 * (xx[1:] + xx[:-1]) * np.diff(tt)) / (stop - start)
+
+
+def windows_args(p):
+    p.add_argument("file")
+    p.add_argument("--start", type=float, required=True)
+    p.add_argument("--stop", type=float, required=True)
+    p.add_argument("--tone", type=float, required=True)
+    p.add_argument("--chop", type=float, required=True)
+    p.add_argument("--carrier", type=float, required=True)
+    p.add_argument("--out", nargs=2, default=["v(outp)", "v(outn)"])
+
+
+def cmd_psrr(a):
+    check_window(a.start, a.stop, {"tone": a.tone, "chop": a.chop, "carrier": a.carrier})
+    rec = read_record(a.file)
+    t = column(rec, "time")
+    out = column(rec, a.out[0]) - column(rec, a.out[1])
+    sup = column(rec, a.supply)
+    ao = abs(tone(t, out, a.start, a.stop, a.tone))
+    asup = abs(tone(t, sup, a.start, a.stop, a.tone))
+    if asup <= 0:
+        raise MeasureError("no supply tone at %g Hz" % a.tone)
+    if ao <= 0:
+        raise MeasureError("output tone is exactly zero: not a measurement")
+    print("psrr_db = %.3f" % (20 * math.log10(asup / ao)))
+    print("supply_tone_v = %.6g" % asup)
+    print("out_tone_v = %.6g" % ao)
+
+
+def cmd_power(a):
+    check_window(a.start, a.stop, {"tone": a.tone, "chop": a.chop, "carrier": a.carrier})
+    rec = read_record(a.file)
+    t = column(rec, "time")
+    out = column(rec, a.out[0]) - column(rec, a.out[1])
+    inp = column(rec, getattr(a, "in")[0]) - column(rec, getattr(a, "in")[1])
+    ao = abs(tone(t, out, a.start, a.stop, a.tone))
+    ai = abs(tone(t, inp, a.start, a.stop, a.tone))
+    if ai <= 0 or ao <= 0:
+        raise MeasureError("zero tone at input or output")
+    il = column(rec, a.load_current)
+    pout = mean(t, il * il, a.start, a.stop) * a.rload
+    pin = 0.0
+    pvdd_mean = None
+    for pair in a.supplies.split(","):
+        vname, iname = pair.split(":")
+        v = column(rec, vname)
+        i = column(rec, iname)
+        pin += mean(t, v * i, a.start, a.stop)
+        if pvdd_mean is None:
+            pvdd_mean = mean(t, v, a.start, a.stop)
+    if pin <= 0:
+        raise MeasureError("supplies deliver no power (sign of the current columns?)")
+    print("gain_db = %.4f" % (20 * math.log10(ao / ai)))
+    print("pout_w = %.5f" % pout)
+    print("pin_w = %.5f" % pin)
+    print("eff_pct = %.3f" % (100 * pout / pin))
+    print("mod_depth = %.4f" % (ao / pvdd_mean))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("psrr")
+    windows_args(p)
+    p.add_argument("--supply", default="v(pvdd_src)")
+    p = sub.add_parser("power")
+    windows_args(p)
+    p.add_argument("--in", nargs=2, default=["v(inp)", "v(inn)"])
+    p.add_argument("--rload", type=float, required=True)
+    p.add_argument("--load-current", default="i(vload)")
+    p.add_argument("--supplies", default="v(pvdd_src):ipvdd,v(avdd):iavdd")
+    a = ap.parse_args(argv)
+    try:
+        {"psrr": cmd_psrr, "power": cmd_power}[a.cmd](a)
+    except MeasureError as e:
+        print("measure.py: %s" % e, file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
