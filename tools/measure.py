@@ -15,10 +15,15 @@ the figure means nothing, so the window is refused.
 psrr prints psrr_db (= 20 log10 |supply tone| / |differential output tone|) and the two amplitudes.
 power prints gain_db (differential output over differential input at the tone), pout_w (mean i^2 R in the load),
 pin_w (mean v*i summed over the supplies), eff_pct and mod_depth (output tone amplitude over the mean PVDD).
+  measure.py chopgap FILE --start S --stop S [--chop-level V] [--edge-level V] [--chop-col C] [--edge-cols A B]
+chopgap prints chop_edge_min_ns, the least time between a chop transition and an output edge (review R4).
+  measure.py flips FILE --start S --stop S --pairs IN:OUT ...
+flips prints ls_missed, the output edges missing against the input edges (level shifters that fail to flip).
 Exit status 2 with a message on stderr for a refused window, a truncated record, a missing column or a bad number.
 """
 import argparse
 import math
+import re
 import sys
 
 import numpy as np
@@ -164,6 +169,54 @@ def cmd_power(a):
     print("mod_depth = %.4f" % (ao / pvdd_mean))
 
 
+def crossings(t, x, level):
+    """Times where x crosses level, either way, by linear interpolation between points."""
+    s = np.sign(x - level)
+    k = np.nonzero(s[:-1] * s[1:] < 0)[0]
+    return t[k] + (level - x[k]) * (t[k + 1] - t[k]) / (x[k + 1] - x[k])
+
+
+def cmd_chopgap(a):
+    """Least time between a chop transition and an output edge in the window (review finding R4)."""
+    rec = read_record(a.file)
+    t = column(rec, "time")
+    cx = column(rec, a.chop_col)
+    chop_level = a.chop_level if a.chop_level is not None else 0.5 * (cx.min() + cx.max())
+    chops = crossings(t, cx, chop_level)
+    chops = chops[(chops >= a.start) & (chops <= a.stop)]
+    ex = [column(rec, c) for c in a.edge_cols]
+    edge_level = a.edge_level if a.edge_level is not None else 0.5 * (min(x.min() for x in ex) + max(x.max() for x in ex))
+    edges = np.concatenate([crossings(t, x, edge_level) for x in ex])
+    if len(chops) == 0:
+        raise MeasureError("no chop transition of %s in the window" % a.chop_col)
+    if len(edges) == 0:
+        raise MeasureError("no output edge in the record")
+    gap = min(np.min(np.abs(edges - c)) for c in chops)
+    print("chop_edge_min_ns = %.3f" % (gap * 1e9))
+    print("chop_count = %d" % len(chops))
+
+
+def cmd_flips(a):
+    """Missed edges: for each input:output pair, rising crossings of the output (mid-way between its extremes)
+    against those of the input, counted over [start, stop]. Prints ls_missed, the sum of the shortfalls."""
+    rec = read_record(a.file)
+    t = column(rec, "time")
+    missed = 0
+    for pair in a.pairs:
+        src, dst = pair.split(":")
+        n = []
+        for name in (src, dst):
+            x = column(rec, name)
+            c = crossings(t, x, 0.5 * (x.min() + x.max()))
+            rising = [tc for tc in c if np.interp(tc + 1e-9, t, x) > np.interp(tc - 1e-9, t, x)]
+            n.append(sum(1 for tc in rising if a.start <= tc <= a.stop))
+        if n[0] == 0:
+            raise MeasureError("no input edge of %s in the window" % src)
+        missed += max(0, n[0] - n[1])
+        print("edges_%s = %d" % (re.sub(r"\W", "", dst), n[1]))
+    print("ls_missed = %d" % missed)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -176,9 +229,22 @@ def main(argv=None):
     p.add_argument("--rload", type=float, required=True)
     p.add_argument("--load-current", default="i(vload)")
     p.add_argument("--supplies", default="v(pvdd_src):ipvdd,v(avdd):iavdd")
+    p = sub.add_parser("chopgap")
+    p.add_argument("file")
+    p.add_argument("--start", type=float, required=True)
+    p.add_argument("--stop", type=float, required=True)
+    p.add_argument("--chop-col", default="v(xdut.choplv)")
+    p.add_argument("--chop-level", type=float, help="default: mid-way between the column's extremes")
+    p.add_argument("--edge-cols", nargs="+", default=["v(outp)", "v(outn)"])
+    p.add_argument("--edge-level", type=float, help="default: mid-way between the columns' extremes")
+    p = sub.add_parser("flips")
+    p.add_argument("file")
+    p.add_argument("--start", type=float, required=True)
+    p.add_argument("--stop", type=float, required=True)
+    p.add_argument("--pairs", nargs="+", required=True, help="INPUT:OUTPUT column pairs")
     a = ap.parse_args(argv)
     try:
-        {"psrr": cmd_psrr, "power": cmd_power}[a.cmd](a)
+        {"psrr": cmd_psrr, "power": cmd_power, "chopgap": cmd_chopgap, "flips": cmd_flips}[a.cmd](a)
     except MeasureError as e:
         print("measure.py: %s" % e, file=sys.stderr)
         return 2

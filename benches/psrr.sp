@@ -1,0 +1,36 @@
+* psrr: PSRR at 20 kHz of the whole circuit (transistors, the logic by d_cosim). Inputs shorted through their
+* 100 ohm sources to 0.9 V, 200 mVpp at 20 kHz on PVDD, PVDD and PGND each through 50 mohm (routing resistance of
+* the chopper paper, section III-B). The 20 kHz part of the differential bridge output over one 50 us window after
+* 25 us of settling (1 tone, 5 chop and 105 carrier periods: whole periods, review R11), by tools/measure.py.
+* Also: the carrier's differential mean over the carrier period ending at 25 us (R10) and the least time between
+* a chop and an output edge (R4).
+.include ../cells/jurlo.spice
+.include ../cells/a1_core.spice
+.include ../cells/chop_clock.spice
+.param tclk={1/2.1e6}
+Vavdd avdd 0 {vdd}
+Vpvdd pvdd_src 0 sin({pvdd} 0.1 20e3)
+Rpv pvdd_src pvdd 0.05
+Rpg pgnd 0 0.05
+Vcm incm 0 0.9
+Rsp incm inp 100
+Rsn incm inn 100
+Vclk clk 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
+* reset released mid-phase of CLK, well clear of its edges
+Vrst rst_n 0 pwl(0 0 {1.25*tclk} 0 {1.25*tclk+1n} {vdd})
+Vdiv div20 0 0
+Vload outp nl 0
+Rload nl nl2 8
+Lload nl2 outn 44u
+Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
+.control
+save v(outp) v(outn) v(pvdd_src) v(xdut.choplv) v(xdut.trip) v(xdut.trin)
+tran 2n 75u 0 5n
+meas tran tri_dmean avg par('v(xdut.trip)-v(xdut.trin)') from=24.52381u to=25u
+let tri_dmean_mv = abs(tri_dmean)*1000
+echo "tri_dmean_mv = $&tri_dmean_mv"
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat v(outp) v(outn) v(pvdd_src) v(xdut.choplv)
+.endc
+.end

@@ -1,0 +1,10 @@
+* hv_lvinv: shared by hbridge and fb_chopper (PVDD-domain gates and the AVDD gates that feed the shifters).
+* Device data used for sizes (own DC runs, tt 27 C, L = 0.5): nfet_g5v0d10v5 at Vgs 5 V: 1.81 kohm.um in triode;
+* pfet_g5v0d10v5 at Vsg 5 V: 5.1 kohm.um; nfet_g5v0d10v5 with a 1.8 V gate: 109 uA/um at Vds 2.5 V;
+* pfet_g5v0d10v5 saturated at Vsg 5 V: 289 uA/um. Hence p:n = 2.5 for equal edges.
+* Junctions: ad = as = 0.29 W, pd = ps = 2 (W + 0.29 nf) for every device.
+* AVDD-domain gates (1.8 V devices) that feed the shifters
+.subckt hv_lvinv A Y VP VN wn=1 wp=2.5
+XMN Y A VN VN sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP Y A VP VP sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends hv_lvinv

@@ -1,0 +1,12 @@
+* hv_nand2: shared by hbridge and fb_chopper (PVDD-domain gates and the AVDD gates that feed the shifters).
+* Device data used for sizes (own DC runs, tt 27 C, L = 0.5): nfet_g5v0d10v5 at Vgs 5 V: 1.81 kohm.um in triode;
+* pfet_g5v0d10v5 at Vsg 5 V: 5.1 kohm.um; nfet_g5v0d10v5 with a 1.8 V gate: 109 uA/um at Vds 2.5 V;
+* pfet_g5v0d10v5 saturated at Vsg 5 V: 289 uA/um. Hence p:n = 2.5 for equal edges.
+* Junctions: ad = as = 0.29 W, pd = ps = 2 (W + 0.29 nf) for every device.
+* PVDD-domain NAND2: series nfets twice as wide as an inverter's
+.subckt hv_nand2 A B Y VP VN wn=2 wp=2.5
+XMN1 Y A m VN sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={wn} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMN2 m B VN VN sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={wn} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP1 Y A VP VP sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMP2 Y B VP VP sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends hv_nand2
