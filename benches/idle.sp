@@ -21,8 +21,10 @@ Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 .control
 save v(outp) v(outn) i(vpvdd) i(vavdd) v(pvdd_src) v(avdd)
 tran 2n 35u 0 5n
-meas tran p_pvdd avg par('-i(vpvdd)*v(pvdd_src)') from=15u to=35u
-meas tran p_avdd avg par('-i(vavdd)*v(avdd)') from=15u to=35u
+let ppv = -i(vpvdd)*v(pvdd_src)
+let pav = -i(vavdd)*v(avdd)
+meas tran p_pvdd avg ppv from=15u to=35u
+meas tran p_avdd avg pav from=15u to=35u
 let idle_mw = (p_pvdd + p_avdd)*1000
 let idle_pvdd_mw = p_pvdd*1000
 let idle_avdd_mw = p_avdd*1000

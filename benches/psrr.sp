@@ -26,7 +26,8 @@ Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 .control
 save v(outp) v(outn) v(pvdd_src) v(xdut.choplv) v(xdut.trip) v(xdut.trin)
 tran 2n 75u 0 5n
-meas tran tri_dmean avg par('v(xdut.trip)-v(xdut.trin)') from=24.52381u to=25u
+let trid = v(xdut.trip)-v(xdut.trin)
+meas tran tri_dmean avg trid from=24.52381u to=25u
 let tri_dmean_mv = abs(tri_dmean)*1000
 echo "tri_dmean_mv = $&tri_dmean_mv"
 set wr_singlescale

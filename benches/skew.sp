@@ -19,7 +19,6 @@
 .include ../cells/a1_bsw.spice
 .include ../cells/a1_chvir.spice
 .include ../cells/a1_res.spice
-.temp 27
 * AVDD from {vdd} and PVDD from {pvdd}, which signoff sets at each corner
 VAVDD AVDD 0 {vdd}
 VPVDD PVDD 0 {pvdd}

@@ -1,0 +1,83 @@
+* carrier: differential triangle for the Jurlo PWM modulator.
+*   CLK and its inverse (made here) drive res_high_po R_t = 100 kohm into the virtual grounds of a fully
+*   differential integrator with MIM C_t = 3.85 pF a side, the loop filter's device types, so the
+*   carrier amplitude tracks R_FB C1 over corners (R9). Per side the output moves
+*   (AVDD/2 - I/gm) (T/2) / (R_t C_t) = 0.5 Vpp, i.e. 0.5 V peak differential at tt (R_t is 107 kohm with
+*   the inverter and heads, and the virtual ground gives up I/gm ~ 30 mV of the 0.9 V drive).
+*   TRIP - TRIN rises while CLK is high: the top peak is at CLK's falling edge, the bottom at its rising edge.
+*   A res_high_po R_leak = 780 kohm across each C_t (tau 3 us) holds the differential mean (R10): a start
+*   error decays as exp(-t/3 us), i.e. 0.5 V -> 0.12 mV by 25 us. CMFB holds the common mode at VCM.
+*   RST_N = 0 shorts each C_t: the outputs sit at the virtual grounds (the start value) until release.
+*   Current: 10 (IB) + 40 (OTA) + 20 (CMFB) uA static, plus the clock inverters' switching.
+
+* ---------------------------------------------------------------------------------------------
+* carrier_ota: single-stage fully differential OTA (the C_t feedback compensates it), lvt NMOS pair at
+* the virtual grounds (~AVDD/2), lvt PMOS loads set by a resistive-sense CMFB.
+.subckt carrier_ota VIP VIN OP ON IB VCM AVDD AGND
+* bias mirror: gm/ID 10 at L=1 (sizing/gmid_nfet_01v8.csv, J 4.75 uA/um): 10 uA -> W 2
+XMB0 IB IB AGND AGND sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail 40 uA = 4 x unit
+XMT  TL IB AGND AGND sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=2.32 as=2.32 pd=12.6 ps=12.6
+* pair: gm/ID 15 at L=0.5 (sizing/gmid_nfet_01v8_lvt.csv, J 3.1 uA/um): 20 uA -> W 8, gm 0.3 mS:
+* loop unity gain gm/(2 pi C_out) ~ 100 MHz, 50 x the carrier, so the virtual grounds stay still
+XM1 OP VIN TL AGND sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XM2 ON VIP TL AGND sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=12.6 ps=12.6
+* loads: gm/ID 7 at L=2 (sizing/gmid_pfet_01v8_lvt.csv, J 0.87 uA/um): 20 uA -> W 24. L=2, not 1: the
+* loads sit 0.25 V further from AVDD than the CMFB diode they copy; at L=1 (V_A ~ 8 V) that was a 3 %
+* current error, i.e. 3 mV of output CM error through the CMFB's gm
+XM3 OP NCM AVDD AVDD sky130_fd_pr__pfet_01v8_lvt L=2 W=24 nf=4 ad=6.96 as=6.96 pd=28 ps=28
+XM4 ON NCM AVDD AVDD sky130_fd_pr__pfet_01v8_lvt L=2 W=24 nf=4 ad=6.96 as=6.96 pd=28 ps=28
+* CMFB sense: 2 x ~530 kohm (w=0.5, 800 um), 0.1 pF feed-forward each
+XRS1 OP CMS AGND sky130_fd_pr__res_high_po w=0.5 l=800
+XRS2 ON CMS AGND sky130_fd_pr__res_high_po w=0.5 l=800
+XCS1 OP CMS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XCS2 ON CMS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+* CMFB pair: tail 20 uA (2 x unit), lvt gm/ID 15 at L=0.5 -> W 4. Single stage, so the loads take the
+* diode on the VCM side: a rising CM starves that diode, NCM rises and the loads pull the outputs down
+XMTC TC IB AGND AGND sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMC1 NCD CMS TC AGND sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMC2 NCM VCM TC AGND sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* diodes: 10 uA each, half a load's width at the same L (loads carry 20 uA), +0.8 %: trims the rest of
+* the systematic load-against-diode error (1.1 mV of CM at tt)
+XMD1 NCD NCD AVDD AVDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12.1 nf=2 ad=3.48 as=3.48 pd=15.2 ps=15.2
+XMD2 NCM NCM AVDD AVDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12.1 nf=2 ad=3.48 as=3.48 pd=15.2 ps=15.2
+.ends carrier_ota
+
+* ---------------------------------------------------------------------------------------------
+* carrier_inv: AVDD inverter, Wn 1 / Wp 2 at L=0.15 (sizing/delay_inv_avdd.csv: 45-50 ps into 10 fF);
+* its on-resistance (~1-2 kohm) is 1-2 % of R_t and the same on both sides
+.subckt carrier_inv A Y AVDD AGND
+XP Y A AVDD AVDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN Y A AGND AGND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends carrier_inv
+
+* ---------------------------------------------------------------------------------------------
+.subckt carrier CLK RST_N TRIP TRIN VCM IB AVDD AGND
+* clock drive: two inverters give DP (in phase with CLK), three give DN (inverse); the one-inverter skew
+* (~40 ps) is symmetric at both edges, so it leaves no differential mean
+XI1 CLK K1 AVDD AGND carrier_inv
+XI2 K1 DP AVDD AGND carrier_inv
+XI3 CLK K3 AVDD AGND carrier_inv
+XI4 K3 K4 AVDD AGND carrier_inv
+XI5 K4 DN AVDD AGND carrier_inv
+* R_t = 100 kohm a side (res_high_po w=1, l=307: 324 ohm/sq + 330 ohm heads), separate instances
+XRTP DN VGN AGND sky130_fd_pr__res_high_po w=1 l=307
+XRTN DP VGP AGND sky130_fd_pr__res_high_po w=1 l=307
+* C_t = 3.85 pF a side (MIM 43.8 x 43.8 um, 2.0 fF/um2), set by simulation for 0.50 V peak differential
+XCTP CNP TRIP sky130_fd_pr__cap_mim_m3_1 W=43.8 L=43.8
+XCTN CNN TRIN sky130_fd_pr__cap_mim_m3_1 W=43.8 L=43.8
+* R_n = 1/gm of the OTA pair (~3.3 kohm, res_high_po w=1 l=9) in series with C_t: cancels the single-stage
+* integrator's feed-forward zero, which otherwise puts a 2 I/gm = 60 mV step on each output at every CLK edge
+* (a square wave riding on the triangle: 11 % modulator gain error seen by the comparator)
+XRNP VGN CNP AGND sky130_fd_pr__res_high_po w=1 l=9
+XRNN VGP CNN AGND sky130_fd_pr__res_high_po w=1 l=9
+* R_leak = 780 kohm a side (res_high_po w=0.5, l=1167: 668 ohm/sq): tau = R_leak C_t = 3 us
+XRLP VGN TRIP AGND sky130_fd_pr__res_high_po w=0.5 l=1167
+XRLN VGP TRIN AGND sky130_fd_pr__res_high_po w=0.5 l=1167
+* reset: RST_N = 0 shorts C_t (lvt nfet, gate at AVDD, nodes near AVDD/2: Ron ~ 2 kohm)
+XIR RST_N RSTB AVDD AGND carrier_inv
+XMRP VGN RSTB TRIP AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRN VGP RSTB TRIN AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* OTA: TRIP = OP is driven from VGN (its inverting input)
+XOTA VGP VGN TRIP TRIN IB VCM AVDD AGND carrier_ota
+.ends carrier
