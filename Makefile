@@ -2,6 +2,8 @@
 #   make        builds what the benches need from source: the chop_clock RTL compiled for d_cosim (Icarus)
 #   make sim    the whole circuit at tt: gain, efficiency and PSRR (the main job), with their figures
 #   make test   pytest, then `signoff run` on each configuration under signoff/, then the pending list
+#   make blocks the block benches of benches/blk/ at tt (review checks R1, R2, R5 among them), logs in build/blk/
+#   make psrr-div20  PSRR at tt with DIV20 = 1 over 200 us (recorded, no limit; about 30 minutes)
 #   make tables regenerates the gm/ID and delay tables in sizing/ (about 1.5 minutes on 3 cores)
 #   make cases  regenerates the synthetic records in tests/cases/
 PYTHON  ?= python3
@@ -24,6 +26,17 @@ test: all
 	@echo "== signoff/pending: the unmet figures and what is not built yet"
 	@cat signoff/pending
 
+blocks:
+	@mkdir -p build/blk
+	@set -e; cd benches/blk; for f in *.sp; do \
+	  b=$${f%.sp}; ngspice -b $$f > ../../build/blk/$$b.log 2>&1 || { echo "$$b: ngspice failed"; exit 1; }; \
+	  if grep -qiE '^(error|.*fatal)' ../../build/blk/$$b.log; then echo "$$b: errors in build/blk/$$b.log"; exit 1; fi; \
+	  grep -E '^[A-Za-z0-9_]+ += ' ../../build/blk/$$b.log | sed "s/^/$$b: /"; \
+	done
+
+psrr-div20: all
+	$(SIGNOFF) sim signoff/jurlo.toml psrr_div20 --corner tt
+
 tables:
 	$(PYTHON) sizing/tables.py -j 3
 
@@ -33,4 +46,4 @@ cases:
 clean:
 	rm -rf build
 
-.PHONY: all sim test tables cases clean
+.PHONY: all sim test blocks psrr-div20 tables cases clean

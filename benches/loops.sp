@@ -168,7 +168,7 @@ RT_L t_outp t_ln 8
 LT_L t_ln t_outn 44u
 
 .control
-save v(t_trip) v(t_trin) v(t_outp) v(t_outn) v(t_pwm)
+save v(t_trip) v(t_trin) v(t_outp) v(t_outn) v(t_pwm) v(t_pvdd)
 tran 0.5n 12u 0 0.5n
 let t_trid = v(t_trip)-v(t_trin)
 * the carrier's peak over the last two CLK periods, and the crossings of the comparator's decision point
@@ -176,13 +176,14 @@ let t_trid = v(t_trip)-v(t_trin)
 meas tran vpk max t_trid from=11.0476u to=11.9999u
 meas tran vmn min t_trid from=11.0476u to=11.9999u
 let vtri = (vpk - vmn)/2
-let pvmid = {pvdd}/2
+meas tran pvm avg v(t_pvdd) from=11u to=12u
+let pvmid = pvm/2
 meas tran tx_f when t_trid=0 fall=1 from=11u
 meas tran to_r when v(t_outp)=pvmid rise=1 from=11u
 meas tran tx_r when t_trid=0 rise=1 from=11u
 meas tran to_f when v(t_outp)=pvmid fall=1 from=11u
 let tpwm = ((to_r - tx_f) + (to_f - tx_r))/2
-let kk = {pvdd}/vtri
+let kk = pvm/vtri
 let tpwm_ns = tpwm*1e9
 echo "vtri_pk_v = $&vtri"
 echo "kmod = $&kk"

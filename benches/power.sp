@@ -1,6 +1,7 @@
 * power: gain at 20 kHz and efficiency at 0.5 W into the 8 ohm of the whole circuit (transistors, the logic by
-* d_cosim). A 20 kHz differential sine of 0.93 V peak (0.465 V per side around 0.9 V, through 100 ohm per side)
-* makes about 0.5 W at gain 4 (review R3: 0.354 A peak through |8 + Ron + 0.1 + j5.53| ohm). Both supplies are
+* d_cosim). A 20 kHz differential sine of 0.85 V peak (0.425 V per side around 0.9 V, through 100 ohm per side)
+* makes 0.5 W at gain 4: 3.4 V peak across |8 + Ron + 0.1 + j5.53| ohm (0.93 V peak made 0.596 W in the first run
+* at tt, the bridge's Ron being under the plan's estimate; review R3 has the modulation depth). Both supplies are
 * counted: PVDD through its 50 mohm and AVDD. One 50 us window after 25 us of settling (whole periods of tone,
 * chop and carrier), by tools/measure.py: gain_db, pout_w, pin_w, eff_pct and the modulation depth.
 .include ../cells/jurlo.spice
@@ -11,8 +12,8 @@ Vavdd avdd 0 {vdd}
 Vpvdd pvdd_src 0 {pvdd}
 Rpv pvdd_src pvdd 0.05
 Rpg pgnd 0 0.05
-Vsp sp 0 sin(0.9 0.465 20e3)
-Vsn sn 0 sin(0.9 -0.465 20e3)
+Vsp sp 0 sin(0.9 0.425 20e3)
+Vsn sn 0 sin(0.9 -0.425 20e3)
 Rsp sp inp 100
 Rsn sn inn 100
 Vclk clk 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})

@@ -32,18 +32,24 @@ XPA ph AVDD RUNB ga gab AVDD AGND PVDD PGND fbc_swlane
 XPB phb AVDD RUNB gb gbb AVDD AGND PVDD PGND fbc_swlane
 XRA ph AVDD RUNB CHOPLV AVDD AGND PVDD PGND fbc_replane
 XRB phb AVDD RUNB CHOPLVB AVDD AGND PVDD PGND fbc_replane
+* Sense-line resistors, 1 kohm per bridge output (res_high_po w 1.41, l 3.1: 221 + 230.5 (l + 0.247) ohm,
+* as a1_res): in the dead time an output sits a body-diode drop past a rail (-0.95 V, PVDD + 0.9 V) and
+* would forward the CH_fb switches' own junctions hard; 1 kohm limits that to about 1 mA. They add 1 % to
+* R_FB (gain +0.09 dB); each serves both R_FB sides in turn, so their mismatch is chopped like CH_fb's.
+XRSP OUTP outps PGND sky130_fd_pr__res_high_po w=1.41 l=3.1
+XRSN OUTN outns PGND sky130_fd_pr__res_high_po w=1.41 l=3.1
 * CH_fb: nfet 10 um (181 ohm at Vgs 5 V, 1.81 kohm.um) passes 0 V; pfet 28 um (182 ohm, 5.1 kohm.um)
 * passes PVDD: equal on-resistance at both output states, ~0.2 % of R_FB. Separate instances (mismatch).
 * phi (CHOP = 1): FBP-OUTP, FBN-OUTN
-XN1P FBP ga OUTP PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-XP1P FBP gab OUTP PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=28 nf=4 ad=8.12 as=8.12 pd=58.3 ps=58.3
-XN1N FBN ga OUTN PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-XP1N FBN gab OUTN PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=28 nf=4 ad=8.12 as=8.12 pd=58.3 ps=58.3
+XN1P FBP ga outps PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XP1P FBP gab outps PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=28 nf=4 ad=8.12 as=8.12 pd=58.3 ps=58.3
+XN1N FBN ga outns PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XP1N FBN gab outns PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=28 nf=4 ad=8.12 as=8.12 pd=58.3 ps=58.3
 * phi-bar (CHOP = 0): FBP-OUTN, FBN-OUTP
-XN0P FBP gb OUTN PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-XP0P FBP gbb OUTN PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=28 nf=4 ad=8.12 as=8.12 pd=58.3 ps=58.3
-XN0N FBN gb OUTP PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-XP0N FBN gbb OUTP PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=28 nf=4 ad=8.12 as=8.12 pd=58.3 ps=58.3
+XN0P FBP gb outns PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XP0P FBP gbb outns PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=28 nf=4 ad=8.12 as=8.12 pd=58.3 ps=58.3
+XN0N FBN gb outps PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XP0N FBN gbb outps PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=28 nf=4 ad=8.12 as=8.12 pd=58.3 ps=58.3
 .ends fb_chopper
 
 * shifter and PVDD drivers of one phase: G (nfet gates) follows IN and EN, GB (pfet gates) is its

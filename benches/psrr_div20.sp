@@ -1,0 +1,36 @@
+* psrr_div20: PSRR at 20 kHz with DIV20 = 1 (chop at CLK/20, 105 kHz), recorded without a limit (a make target,
+* not a sign-off row). The whole circuit (transistors, the logic by d_cosim), inputs shorted through their 100 ohm
+* sources to 0.9 V, 200 mVpp at 20 kHz on PVDD, PVDD and PGND each through 50 mohm, as psrr.sp; the 20 kHz part of
+* the differential bridge output over 200 us after 25 us of settling: 4 tone, 21 chop and 420 carrier periods
+* (review R11: a 50 us window would hold 5.25 chop periods and leak the chop residue into the bin).
+.include ../cells/jurlo.spice
+.include ../cells/a1_core.spice
+.include ../cells/chop_clock.spice
+.param tclk={1/2.1e6}
+Vavdd avdd 0 {vdd}
+Vpvdd pvdd_src 0 sin({pvdd} 0.1 20e3)
+Rpv pvdd_src pvdd 0.05
+Rpg pgnd 0 0.05
+Vcm incm 0 0.9
+Rsp incm inp 100
+Rsn incm inn 100
+Vclk clk 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
+* reset released mid-phase of CLK, well clear of its edges
+Vrst rst_n 0 pwl(0 0 {1.25*tclk} 0 {1.25*tclk+1n} {vdd})
+Vdiv div20 0 {vdd}
+Vload outp nl 0
+Rload nl nl2 8
+Lload nl2 outn 44u
+Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
+.control
+save v(outp) v(outn) v(pvdd_src) v(xdut.choplv) v(xdut.trip) v(xdut.trin)
+tran 2n 225u 0 5n
+let trid = v(xdut.trip)-v(xdut.trin)
+meas tran tri_dmean avg trid from=24.52381u to=25u
+let tri_dmean_mv = abs(tri_dmean)*1000
+echo "tri_dmean_mv = $&tri_dmean_mv"
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_div20.dat v(outp) v(outn) v(pvdd_src) v(xdut.choplv)
+.endc
+.end

@@ -1,0 +1,76 @@
+# Design failures
+
+Each failure met while building Jurlo, with its cause and its fix. Block-level runs are the block benches under
+benches/blk/ at tt; whole-circuit runs are the sign-off benches under benches/.
+
+## First cut (issue 2)
+
+### Models and simulator
+- **A fingered device stopped ngspice with "Dsub = -0.197 is negative"** (nfet_01v8, L 1, W 4, nf 2). Cause: the
+  kit bins its models on width per finger only under `set ngbehavior=hsa`; without it ngspice picks a bin whose
+  parameters are invalid. Fix: a `.spiceinit` with `set ngbehavior=hsa` and `set ng_nomodcheck` wherever ngspice
+  runs outside signoff (signoff's own .spiceinit has both). Also: the same W gives a different bin at nf = 4 than at
+  nf = 1 (46.5 against 50.9 uA in one mirror), so the nf = 1 tables in sizing/ are a starting point for fingered
+  devices, not their last word.
+- **g5v0d10v5 devices wider than about 1000 um found no model** ("could not find a valid modelname"). Cause: the
+  kit bins those models on total width. Fix: power and driver devices are at most 1000 um an instance, paralleled
+  with m= (they are not matched units, so one shared mismatch draw is right for them).
+- **A node named `gnd` inside a subcircuit is ngspice's ground.** The bridge's dead-time sense node was so named:
+  the break-before-make feedback was grounded, dead time was zero, and the bridge shot through (idle PVDD 13 mW).
+  Fix: the nodes are `gn_dly`/`gp_dly`.
+- **A 0 V source in series with the carrier OTA's input stopped the whole-circuit power run** ("timestep too small",
+  node `v.xdut.xtri.vos#branch`, at 12.6 us, while an output's body diode carried 0.34 A). The source was a test
+  hook for an offset (`vos`), not part of the design. Fix: the hook is gone; the run with the node wired straight
+  passed the same instant. The carrier's offset case is taken from the kit's mismatch instead (the psrr bench
+  prints the carrier's differential mean in each mismatch sample).
+- **The bridge's coil current, stepped in 10 ps at the start of a block bench, stopped the run on timestep.** Fix:
+  the bench ramps its pre-charge source over 1 ns (80 uA of error).
+- **A `.meas` result cannot be used in `.control` expressions, and a failed measure keeps an older value.** Fix: the
+  benches measure in control mode (`meas tran ...`) on vectors made with `let` (control-mode `meas` takes no
+  `par()` expression), and print only what measured.
+
+### Bias and A1 (a1_core)
+- **Bootstrapped switches have no DC operating point.** A switch on from t = 0 sat with its gate near AVDD, never
+  bootstrapped, and A1 integrated at -0.15 mV/us instead of -20. Fix: a1_core gates the CH_in and CH_vir clocks
+  with EN (one NOR, one NAND), so the rise of EN is a real turn-on for every switch that is then on.
+- **C1 shorted per side (S to O1) while EN = 0 forced O1 to X's 1.22-1.53 V;** after EN rose, A1 sat about 3 us with
+  its PMOS cascodes in triode and did not integrate. Fix: the reset is differential (O1P-O1N and S_P-S_N joined,
+  O1 tied to VCM, the CMFB's control to its reference), so both C1 keep the running common-mode charge and hold
+  no differential charge (review R12's intent: no wind-up on A1's offset, no step at release).
+- **The SC CMFB left A1's output common mode 25 mV low.** Cause: this CMFB sets Vocm = VCM + (VCTRL - VBNR), and the
+  VBNR diode was sized for 80 uA where the sinks carry about 60 uA. Fix: the diode was resized from the simulated
+  current density (W 2 -> 2.65 um): 5-6 mV.
+- **A1's first open-loop gain was 61 dB.** Cause: the PMOS current source sat at Vds 0.19 V against Vdsat 0.18 V.
+  Fix: lower cascode bias (source Vds 0.27 V) and L = 1, W = 120 cascodes: 74.4 dB, swing to 1.349 V at 1.7 V.
+- **The on-resistance bench forced 10 uA into a switch still open,** driving its far node out: the coupling at
+  turn-on cost 0.25 V of bootstrap and the bench read 37.6 ohm with a 9.9 ohm change (CH_in was widened from 20 to
+  30 um on that reading). Fix: the current starts after turn-on, with a 1 Gohm keeper: 30 ohm, 3.2 ohm change.
+- **A block bench's ideal loop stand-in biased the closed-loop gain by 2.2 %** (it sat at -158 degrees at 20 kHz).
+  Fix: a stiffer stand-in (kp 20, integral corner 50 kHz): 0.17 % residual.
+- **The CMFB loop bench printed 180 degrees of margin from a railed operating point:** the 1 Tohm path that fixes
+  the switched-capacitor CMFB's floating node lost against the junctions' 1e-12 gmin. Fix: 1 Gohm, with the sweep
+  from 10 kHz (the path carries < 1 % of the capacitive feedback there).
+
+### A2, carrier, comparator
+- **A2's first DC gain was 57.4 dB.** Cause: the second-stage lvt PMOS at L 0.5 had an intrinsic gain near 25, and
+  250 kohm CMFB sense resistors loaded the output. Fix: L 1, W 56 and 530 kohm sense resistors: 64.2 dB.
+- **The carrier triangle had steps at its corners (3.6 % duty error).** Cause: in a single-stage OTA integrator the
+  virtual ground steps by 2I/gm (~60 mV) at each CLK edge and C_t passes the step to the output. Fix: 3.3 kohm
+  (about 1/gm) in series with C_t cancels the zero, C_t 4.28 -> 3.85 pF: duty error 0.47 %.
+- **Carrier common-mode error of 3.1 mV.** Cause: the OTA loads copy the CMFB diode at a 0.23 V different drain
+  voltage. Fix: L 2 (1.08 mV), then a +0.8 % diode width (0.23 mV, tuned at tt only).
+- **PWM and PWMB switched 3 ns apart.** Cause: two mirror-image paths from an input of gain ~12; the first
+  inverter's threshold 0.1 V off balance gave each output ~8 mV of offset in opposite directions. Fix: one
+  decision node, PWMB through a transmission gate and PWM through one inverter, matched.
+- **The carrier's mean jittered by +-0.4 mV between windows with a 1 ns step limit** (numerical). Fix: its block
+  bench limits the step to 0.25 ns.
+
+### H-bridge and feedback chopper
+- **The feedback chopper's polarity was inverted** (CHOP = 0 joined FBP to OUTP). Cause: two inverters in the delay
+  left CHOP non-inverted. The skew bench's settled currents showed it. Fix: one inverter less.
+- **Dead time against diode conduction.** The gates swing in about 0.5 ns, so the body diode conducts for nearly the
+  whole dead time: a 30 kohm sense resistor gave 5.2-5.9 ns of dead time and up to 5.8 ns of conduction. Fix (so
+  far): 24 kohm, diode conduction <= 4.92 ns, but dead time 4.33-4.99 ns, under the 5 ns of the plan's budget. Open:
+  both hold together only with slower gate edges.
+- **A half-size last driver stage (taper 8, to slow the gate edges) cost 13 points of bridge efficiency** at 87 %
+  duty (+250 mW from PVDD). Cause not found. Fix: back to taper 4.
