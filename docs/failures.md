@@ -18,11 +18,17 @@ benches/blk/ at tt; whole-circuit runs are the sign-off benches under benches/.
 - **A node named `gnd` inside a subcircuit is ngspice's ground.** The bridge's dead-time sense node was so named:
   the break-before-make feedback was grounded, dead time was zero, and the bridge shot through (idle PVDD 13 mW).
   Fix: the nodes are `gn_dly`/`gp_dly`.
-- **A 0 V source in series with the carrier OTA's input stopped the whole-circuit power run** ("timestep too small",
-  node `v.xdut.xtri.vos#branch`, at 12.6 us, while an output's body diode carried 0.34 A). The source was a test
-  hook for an offset (`vos`), not part of the design. Fix: the hook is gone; the run with the node wired straight
-  passed the same instant. The carrier's offset case is taken from the kit's mismatch instead (the psrr bench
-  prints the carrier's differential mean in each mismatch sample).
+- **The whole-circuit power run stopped on "timestep too small"** near 0.5 W (at 12.6 us; then, with other options,
+  at 11.2, 10.2 and 7.8 us), always while an output sat a body-diode drop past a rail in the dead time with
+  0.2-0.34 A in the coil. ngspice named an unrelated node each time (a carrier source's branch, then the reset
+  source's). Tighter reltol, gear integration, more iterations (itl4), a larger gmin and tighter abstol/vntol all
+  failed at the same instant. Cause: the CH_fb transmission gates were tied straight to the bridge outputs, so
+  their own source junctions were forward-biased hard at -0.95 V and PVDD + 0.9 V. Feeding fb_chopper through
+  clamped ideal buffers, or through 1 kohm, both ran through. Fix: a 1 kohm res_high_po sense-line resistor per
+  output at fb_chopper's inputs (1 % of R_FB, +0.09 dB of gain; chopped like CH_fb). The gate-stress side of the
+  same excursion (review R13) is still open. The carrier's `vos` test hook (a 0 V source at its OTA's input) went
+  too: a switch in the product for a test, which the offset case does not need (the psrr bench's mismatch samples
+  print the carrier's differential mean).
 - **The bridge's coil current, stepped in 10 ps at the start of a block bench, stopped the run on timestep.** Fix:
   the bench ramps its pre-charge source over 1 ns (80 uA of error).
 - **A `.meas` result cannot be used in `.control` expressions, and a failed measure keeps an older value.** Fix: the
