@@ -85,6 +85,27 @@ def main():
             "v(pvdd_src)": np.full_like(t, 5.0), "ipvdd": np.full_like(t, 0.12),
             "v(avdd)": np.full_like(t, 1.8), "iavdd": np.full_like(t, 0.01)}
     write("power_known.dat", cols, t)
+    chop_case("chop_regular.dat")
+    chop_case("chop_one_short.dat", short_at=3)
+
+
+def chop_case(name, short_at=None):
+    """CHOPLV as the replica makes it (10.5 CLK periods high and low, from 1 us) and bridge outputs switching at
+    the carrier's zero crossings; with short_at = k, the k-th half-period is one CLK period short, as when the
+    logic's counter takes one CLK edge twice."""
+    tclk = 1 / F_CAR
+    edges, e, k, level = [], 1e-6, 0, 0.0
+    while e < T1:
+        edges.append(e)
+        e += (10.5 - (1.0 if k == short_at else 0.0)) * tclk
+        k += 1
+    t = np.unique(np.concatenate((times(2), edges, np.array(edges) + EDGE)))
+    n = np.searchsorted(edges, t, side="right")
+    frac = np.clip((t - np.array([edges[i - 1] if i > 0 else -1 for i in n])) / EDGE, 0, 1)
+    hi = (n % 2 == 1)
+    chop = 1.8 * np.where(hi, frac, 1 - frac) * (n > 0)
+    outp = 2.5 + square(t + tclk / 4, F_CAR, 2.5)
+    write(name, {"v(outp)": outp, "v(outn)": 5.0 - outp, "v(xdut.choplv)": chop}, t)
 
 
 if __name__ == "__main__":

@@ -87,3 +87,11 @@ def test_power_known_answer():
     assert f["pin_w"] == pytest.approx(0.6 + 0.018, rel=1e-6)
     assert f["eff_pct"] == pytest.approx(100 * 0.354 ** 2 / 2 * 8 / 0.618, rel=1e-3)
     assert f["mod_depth"] == pytest.approx(3.7 / 5.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("name,irregular", [("chop_regular.dat", 0), ("chop_one_short.dat", 1)])
+def test_chop_half_periods(name, irregular):
+    rc, f, err = run("chopgap", case(name), "--start", "25e-6", "--stop", "75e-6", "--chop-half", "10.5")
+    assert rc == 0, err
+    assert f["chop_irregular"] == irregular
+    assert 0 < f["chop_edge_min_ns"] < 1e9 / 2.1e6

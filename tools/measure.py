@@ -16,7 +16,8 @@ psrr prints psrr_db (= 20 log10 |supply tone| / |differential output tone|) and 
 power prints gain_db (differential output over differential input at the tone), pout_w (mean i^2 R in the load),
 pin_w (mean v*i summed over the supplies), eff_pct and mod_depth (output tone amplitude over the mean PVDD).
   measure.py chopgap FILE --start S --stop S [--chop-level V] [--edge-level V] [--chop-col C] [--edge-cols A B]
-chopgap prints chop_edge_min_ns, the least time between a chop transition and an output edge (review R4).
+chopgap prints chop_edge_min_ns, the least time between a chop transition and an output edge (review R4), and
+with --chop-half N, chop_irregular: the chop half-periods of the whole record that are not N CLK periods.
   measure.py flips FILE --start S --stop S --pairs IN:OUT ...
 flips prints ls_missed, the output edges missing against the input edges (level shifters that fail to flip).
 Exit status 2 with a message on stderr for a refused window, a truncated record, a missing column or a bad number.
@@ -194,6 +195,16 @@ def cmd_chopgap(a):
     gap = min(np.min(np.abs(edges - c)) for c in chops)
     print("chop_edge_min_ns = %.3f" % (gap * 1e9))
     print("chop_count = %d" % len(chops))
+    if a.chop_half is not None:
+        # every half-period of the chop over the whole record, in CLK periods, against its nominal length
+        allc = crossings(t, cx, chop_level)
+        halves = np.diff(allc) * a.clk
+        if len(halves) < 2:
+            raise MeasureError("fewer than three chop transitions in the record")
+        bad = int(np.sum(np.abs(halves - a.chop_half) > 0.1))
+        print("chop_half_min_clk = %.3f" % halves.min())
+        print("chop_half_max_clk = %.3f" % halves.max())
+        print("chop_irregular = %d" % bad)
 
 
 def cmd_flips(a):
@@ -237,6 +248,9 @@ def main(argv=None):
     p.add_argument("--chop-level", type=float, help="default: mid-way between the column's extremes")
     p.add_argument("--edge-cols", nargs="+", default=["v(outp)", "v(outn)"])
     p.add_argument("--edge-level", type=float, help="default: mid-way between the columns' extremes")
+    p.add_argument("--chop-half", type=float, help="nominal chop half-period in CLK periods (10.5 for /21): "
+                   "counts the halves of the whole record more than 0.1 CLK period off it")
+    p.add_argument("--clk", type=float, default=2.1e6, help="CLK frequency for --chop-half")
     p = sub.add_parser("flips")
     p.add_argument("file")
     p.add_argument("--start", type=float, required=True)
