@@ -23,9 +23,12 @@ Vload outp nl 0
 Rload nl nl2 8
 Lload nl2 outn 44u
 Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
+* Step control as in psrr.sp: step limit 1 ns and trtol 1 (a 5 ns limit let the simulator step across a whole
+* PWM edge, so some bridge edges landed ~1.1 ns early).
+.option trtol=1
 .control
 save v(outp) v(outn) v(sp) v(sn) v(pvdd_src) v(avdd) i(vload) i(vpvdd) i(vavdd) v(xdut.choplv)
-tran 2n 75u 0 5n
+tran 1n 75u 0 1n
 let ipvdd = -i(vpvdd)
 let iavdd = -i(vavdd)
 set wr_singlescale

@@ -22,9 +22,14 @@ Vload outp nl 0
 Rload nl nl2 8
 Lload nl2 outn 44u
 Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
+* Step control: step limit 1 ns and trtol 1. With a 5 ns limit (default trtol 7) the simulator at times took one
+* ~1.9 ns step across a whole PWM edge (comparator, bridge logic and gate chains), so that bridge edge landed
+* ~1.1 ns early; 14 of 105 such edges, all at PVDD < 4.93 V, read as 63.96 dB at tt. 1 ns alone still let one
+* deck shift every edge; 1 ns with trtol 1 placed every edge (3.2 ns PWM to output) at the same run time.
+.option trtol=1
 .control
 save v(outp) v(outn) v(pvdd_src) v(xdut.choplv) v(xdut.trip) v(xdut.trin)
-tran 2n 225u 0 5n
+tran 1n 225u 0 1n
 let trid = v(xdut.trip)-v(xdut.trin)
 meas tran tri_dmean avg trid from=24.52381u to=25u
 let tri_dmean_mv = abs(tri_dmean)*1000

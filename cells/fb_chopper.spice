@@ -32,12 +32,20 @@ XPA ph AVDD RUNB ga gab AVDD AGND PVDD PGND fbc_swlane
 XPB phb AVDD RUNB gb gbb AVDD AGND PVDD PGND fbc_swlane
 XRA ph AVDD RUNB CHOPLV AVDD AGND PVDD PGND fbc_replane
 XRB phb AVDD RUNB CHOPLVB AVDD AGND PVDD PGND fbc_replane
-* Sense-line resistors, 1 kohm per bridge output (res_high_po w 1.41, l 3.1: 221 + 230.5 (l + 0.247) ohm,
-* as a1_res): in the dead time an output sits a body-diode drop past a rail (-0.95 V, PVDD + 0.9 V) and
-* would forward the CH_fb switches' own junctions hard; 1 kohm limits that to about 1 mA. They add 1 % to
-* R_FB (gain +0.09 dB); each serves both R_FB sides in turn, so their mismatch is chopped like CH_fb's.
-XRSP OUTP outps PGND sky130_fd_pr__res_high_po w=1.41 l=3.1
-XRSN OUTN outns PGND sky130_fd_pr__res_high_po w=1.41 l=3.1
+* Sense-line resistors, 1 kohm per bridge output: in the dead time an output sits a body-diode drop past a
+* rail (-0.95 V, PVDD + 0.9 V) and would forward the CH_fb switches' own junctions hard; 1 kohm limits that
+* to about 1 mA. They add 1 % to R_FB (gain +0.09 dB). They sit on the output side of CH_fb, so their
+* mismatch is NOT chopped: like a CH_fb switch it is a residual R_FB mismatch (PSRR ~ R_FB / dR, budget
+* dR <= 3.5 ohm). res_high_po mismatch is 2.06 %/sqrt(w l um2) of the body: one w 1.41 l 3.1 unit gave
+* sigma 9.4 ohm a side (13 ohm between sides: 78 dB at 1 sigma, 68 dB at 3). Hence three separate
+* w 5.73 l 51.6 units in parallel a side (3.0 kohm each: 345.8/(w + 0.156) + 325 (l + 0.247)/w; 887 um2):
+* sigma 0.65 ohm a side, 0.92 ohm between sides, 3 sigma 2.8 ohm.
+XRSP1 OUTP outps PGND sky130_fd_pr__res_high_po w=5.73 l=51.6
+XRSP2 OUTP outps PGND sky130_fd_pr__res_high_po w=5.73 l=51.6
+XRSP3 OUTP outps PGND sky130_fd_pr__res_high_po w=5.73 l=51.6
+XRSN1 OUTN outns PGND sky130_fd_pr__res_high_po w=5.73 l=51.6
+XRSN2 OUTN outns PGND sky130_fd_pr__res_high_po w=5.73 l=51.6
+XRSN3 OUTN outns PGND sky130_fd_pr__res_high_po w=5.73 l=51.6
 * CH_fb: nfet 10 um (181 ohm at Vgs 5 V, 1.81 kohm.um) passes 0 V; pfet 28 um (182 ohm, 5.1 kohm.um)
 * passes PVDD: equal on-resistance at both output states, ~0.2 % of R_FB. Separate instances (mismatch).
 * phi (CHOP = 1): FBP-OUTP, FBN-OUTN

@@ -5,6 +5,26 @@ benches/blk/ at tt; whole-circuit runs are the sign-off benches under benches/.
 
 ## First cut (issue 2)
 
+### Benches
+- **The PSRR bench's 5 ns step limit misplaced PWM edges.** ngspice at times took one ~1.9 ns step across a whole
+  PWM edge (comparator, AVDD gates, level shifter, PVDD logic and gate chains switched in one step), so that
+  bridge edge landed ~1.1 ns early; in the nominal tt run 14 of 105 falling edges did, all at PVDD < 4.93 V: a
+  20 kHz duty error that read as 63.96 dB. A 1 ns limit alone still shifted edges in one deck; 1 ns with
+  `.option trtol=1` placed every edge at its 3.2 ns and read 91.0 dB in a run with a regular chop. Fix: every
+  whole-circuit bench uses a 1 ns limit and trtol 1.
+- **The chopping clock, run by ngspice's d_cosim in Icarus, sometimes took one CLK rising edge twice:** a chop half
+  of 9.5 instead of 10.5 CLK periods (seen in 5 of the 8 psrr runs of the first full sign-off run, and logged by
+  a copy of the RTL with `$display` on each edge: two posedges at the same instant, no falling edge between).
+  d_cosim's own source says it runs "a co-simulation with no support for abandoning the current timestep";
+  a rejected analog step after an edge had gone to Icarus is the likely cause (not confirmed). The unbalanced
+  chop half leaves the chopped residues unbalanced: 42.1 dB in one mismatch sample whose rerun with a regular
+  chop read 86.5 dB. Fix so far: the benches count irregular chop halves over the whole run (measure.py
+  chopgap --chop-half; project rows chop_regular_psrr and chop_regular_power), so no such run passes unseen.
+- **The CH_fb sense-line resistors were too small for their place.** They sit on the output side of CH_fb, so their
+  mismatch is not chopped: like a CH_fb switch's, it is a residual R_FB mismatch (budget <= 3.5 ohm). One
+  w 1.41 x l 3.1 unit had sigma 9.4 ohm a side (60-pair Monte Carlo). Fix: three separate w 5.73 x l 51.6 units
+  in parallel a side, sigma 0.65 ohm a side, 0.92 ohm between sides.
+
 ### Models and simulator
 - **A fingered device stopped ngspice with "Dsub = -0.197 is negative"** (nfet_01v8, L 1, W 4, nf 2). Cause: the
   kit bins its models on width per finger only under `set ngbehavior=hsa`; without it ngspice picks a bin whose
@@ -25,7 +45,7 @@ benches/blk/ at tt; whole-circuit runs are the sign-off benches under benches/.
   failed at the same instant. Cause: the CH_fb transmission gates were tied straight to the bridge outputs, so
   their own source junctions were forward-biased hard at -0.95 V and PVDD + 0.9 V. Feeding fb_chopper through
   clamped ideal buffers, or through 1 kohm, both ran through. Fix: a 1 kohm res_high_po sense-line resistor per
-  output at fb_chopper's inputs (1 % of R_FB, +0.09 dB of gain; chopped like CH_fb). The gate-stress side of the
+  output at fb_chopper's inputs (1 % of R_FB, +0.09 dB of gain). The gate-stress side of the
   same excursion (review R13) is still open. The carrier's `vos` test hook (a 0 V source at its OTA's input) went
   too: a switch in the product for a test, which the offset case does not need (the psrr bench's mismatch samples
   print the carrier's differential mean).
