@@ -12,14 +12,17 @@ benches/blk/ at tt; whole-circuit runs are the sign-off benches under benches/.
   20 kHz duty error that read as 63.96 dB. A 1 ns limit alone still shifted edges in one deck; 1 ns with
   `.option trtol=1` placed every edge at its 3.2 ns and read 91.0 dB in a run with a regular chop. Fix: every
   whole-circuit bench uses a 1 ns limit and trtol 1.
-- **The chopping clock, run by ngspice's d_cosim in Icarus, sometimes took one CLK rising edge twice:** a chop half
-  of 9.5 instead of 10.5 CLK periods (seen in 5 of the 8 psrr runs of the first full sign-off run, and logged by
-  a copy of the RTL with `$display` on each edge: two posedges at the same instant, no falling edge between).
-  d_cosim's own source says it runs "a co-simulation with no support for abandoning the current timestep";
-  a rejected analog step after an edge had gone to Icarus is the likely cause (not confirmed). The unbalanced
-  chop half leaves the chopped residues unbalanced: 42.1 dB in one mismatch sample whose rerun with a regular
-  chop read 86.5 dB. Fix so far: the benches count irregular chop halves over the whole run (measure.py
-  chopgap --chop-half; project rows chop_regular_psrr and chop_regular_power), so no such run passes unseen.
+- **The chopping clock, run by ngspice's d_cosim in Icarus, sometimes took one CLK rising edge twice:** chop halves
+  of 9.5 (or a pair of 10) instead of 10.5 CLK periods, in 5 of the 8 psrr runs of the first full sign-off run
+  (ff_cold and ss_hot, never at tt). Cause: the adc_bridge in front of the logic had two thresholds, AVDD/2
+  +- 10 mV, and outputs UNKNOWN between them; CLK's 100 ps edge crosses that band in about 1 ps, and when an
+  analog time point landed inside it Icarus saw CLK go 0 -> x -> 1, and `posedge` fires on both steps. A debug
+  copy of the RTL printing every input change showed `CLK=x` 16 ps before `CLK=1` and the count going up by two;
+  d_cosim itself logged no event in the past. The unbalanced chop half leaves the chopped residues unbalanced:
+  ff_cold sample 1 read 49.7 dB and 85.6 dB after the fix, ss_hot sample 2 64.8 and 77.5 dB. Fix: one threshold
+  (in_low = in_high = AVDD/2), so the bridge never sends x into logic that acts on edges; and the benches count
+  irregular chop halves over the whole run (measure.py chopgap --chop-half; project rows chop_regular_psrr and
+  chop_regular_power), so such a run cannot pass unseen.
 - **The CH_fb sense-line resistors were too small for their place.** They sit on the output side of CH_fb, so their
   mismatch is not chopped: like a CH_fb switch's, it is a residual R_FB mismatch (budget <= 3.5 ohm). One
   w 1.41 x l 3.1 unit had sigma 9.4 ohm a side (60-pair Monte Carlo). Fix: three separate w 5.73 x l 51.6 units
