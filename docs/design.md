@@ -40,3 +40,6 @@ with the ports it gives; these are the places where it does something else or mo
 - **The t_pwm replica in fb_chopper is about 13.5 ns;** the loops bench measures the comparator-to-bridge delay at
   8.4 ns (tt). The chops land about 5 ns after the output pulse centres, at the edge of the plan's +-5 ns; the
   benches' chop-to-edge distance (19 ns at 0.6 W, 89 ns idle, tt) shows the margin that is left.
+- **One mismatch sample's operating point at ff_cold needs ngspice's transient op:** dynamic and true gmin stepping
+  and source stepping fail, and ngspice's transient operating point then succeeds ("Transient op finished
+  successfully"). The run's chop and figures are regular; why the plain operating point fails is still open.

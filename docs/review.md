@@ -22,7 +22,7 @@ the test or run that shows it handled at this stage, and what is still to come. 
 | R7 | skew differing between chop directions leaks into the band | skew taken at commutation (currents), per direction; phi and phi-bar lanes built from the same cells; R_FB's RC in the replica | benches/skew.sp prints skew_ns and skew_asym_ns; project row skew_asym (<= 0.3 ns) | project row in every sign-off run (figures in README.md) |
 | R8 | the 217 Hz stretch is capped by switch mismatch | | the error budget's 217 Hz terms; the model's psrr_217 row | not built yet (signoff/pending: model, error-budget) |
 | R9 | loop numbers were nominal only | the carrier integrates CLK through res_high_po into MIM, the loop filter's device types (cells/carrier.spice) | benches/loops.sp: pm_mod_deg with K and t_pwm measured in the same run, every corner in the sign-off run; at tt 66.0 deg, unity gain 392 kHz, loop gain 41.7 dB at 20 kHz (commit ee5cded) | the budget script over the corners is not built yet (error-budget) |
-| R10 | the carrier starts wound up | carrier reset by RST_N; no slow servo; a res_high_po leak across each C_t (tau 3 us, see case 1); C1 and C2 shorted while EN = 0 | psrr bench prints tri_dmean_mv (the differential mean over the carrier period ending at 25 us); project row carrier_mean (<= 1 mV, with the psrr runs' mismatch). The ripple-off floor: the psrr deck with no ripple gave a 6.9 uV output tone, i.e. 83 dB against 0.1 V (hand run of benches/psrr.sp with the ripple amplitude set to 0, tt, commit ee5cded) | carrier_mean missed: 3.3 mV nominal, 27-32 mV with mismatch (listed in signoff/pending); the floor is under the plan's 95 dB |
+| R10 | the carrier starts wound up | carrier reset by RST_N; no slow servo; a res_high_po leak across each C_t (tau 3 us, see case 1); C1 and C2 shorted while EN = 0 | psrr bench prints tri_dmean_mv (the differential mean over the carrier period ending at 25 us); project row carrier_mean (<= 1 mV, with the psrr runs' mismatch). The ripple-off floor: the psrr deck with no ripple gave a 6.9 uV output tone, i.e. 83 dB against 0.1 V (hand run of benches/psrr.sp with the ripple amplitude set to 0, tt, commit ee5cded, before the 1 ns step limit and the chop clock's fix; that run's chop regularity was not checked, so this floor is not a clean one and its rerun is to come) | carrier_mean missed (mismatch samples; listed in signoff/pending with the sign-off run's figures); the floor's clean rerun is to come |
 | R11 | the DIV20 record was not coherent | tools/measure.py refuses windows that are not whole periods of tone, chop and carrier; the DIV20 bench uses 200 us | tests/test_measure.py: test_incoherent_window_is_refused, test_div20_chop_needs_200us; `make psrr-div20` (benches/psrr_div20.sp) | transistor record at tt in README.md; the model's records come with the model |
 | R12 | supply sequencing and EN release were unsafe | PVDD-domain UVLO in hbridge and fb_chopper (cells/hv_uvlo.spice); shifters' latches reset low; C1 reset differentially and C2 shorted while EN = 0; EN rises on a carrier peak (rtl/chop_clock.sv) | every whole-circuit bench starts with RST_N low and EN low and releases them; tests/rtl/tb_chop_clock.sv checks EN rises on a rising CLK edge | the start-up benches (PVDD ramp with AVDD at 0, AVDD dropout) and their rows are the next issue's |
 | R13 | g5v0d10v5 gate stress | CH_fb sense-line resistors limit the junction current in the dead time | | open: CH_fb's gates swing 0/PVDD, so an on gate sees up to PVDD + 0.9 V in the dead time; the stress row is the next issue's |
