@@ -4,6 +4,7 @@
 #   make test   pytest, then `signoff run` on each configuration under signoff/, then the pending list
 #   make blocks the block benches of benches/blk/ at tt (review checks R1, R2, R5 among them), logs in build/blk/
 #   make psrr-div20  PSRR at tt with DIV20 = 1 over 200 us (recorded, no limit; about 30 minutes)
+#   make plots  redraws docs/plots/ from the last `signoff run` (needs matplotlib)
 #   make tables regenerates the gm/ID and delay tables in sizing/ (about 1.5 minutes on 3 cores)
 #   make cases  regenerates the synthetic records in tests/cases/
 PYTHON  ?= python3
@@ -37,6 +38,9 @@ blocks:
 psrr-div20: all
 	$(SIGNOFF) sim signoff/jurlo.toml psrr_div20 --corner tt
 
+plots:
+	$(PYTHON) tools/plots.py
+
 tables:
 	$(PYTHON) sizing/tables.py -j 3
 
@@ -46,4 +50,4 @@ cases:
 clean:
 	rm -rf build
 
-.PHONY: all sim test blocks psrr-div20 tables cases clean
+.PHONY: all sim test blocks psrr-div20 plots tables cases clean

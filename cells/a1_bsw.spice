@@ -7,7 +7,9 @@
 * terminals except the switch's gate to its grounded body (gate over an inverted channel, as designed).
 * A DC operating point cannot hold CB's charge: a switch that is on from t = 0 sits at G ~ AVDD (not
 * bootstrapped) until it is turned off and on once. a1_core therefore turns one set on while EN = 0.
-* Parameters: wsw switch width (L 0.15), cbw side of the square MIM bootstrap cap (2 fF/um2).
+* Parameters: wsw switch width (L 0.15), cbw side of the square MIM bootstrap cap (2 fF/um2). Switches are sized
+* from their on-resistance, measured over the signal range by benches/blk/a1_ron.sp; the gm/ID tables in sizing/
+* are for devices in saturation (the local inverter: sizing/delay_inv_avdd.csv, wn 1 wp 2 into 50 fF, 0.13-0.16 ns).
 .subckt a1_bsw VIN VOUT PHI AVDD AGND wsw=20 cbw=17
 XIPH PHI PHIB AVDD AGND a1_bsw_inv
 * main switch, L min for low Ron (Ron ~ 1/(k' W/L (AVDD - Vth(VIN)))), fingers of 5 um

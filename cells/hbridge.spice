@@ -36,6 +36,8 @@ XRP gp1 gp2 PGND sky130_fd_pr__res_high_po w=0.69 l=48
 XCP gp2 PGND sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XSP2 gp2 gp_dly PVDD PGND hv_inv wn=1 wp=2.5
 * high-side chain, taper 4 from a 10 um gate to the 10 mm pfet (p:n 2.5, inverting five times: GP = not x).
+* Stage delay near 0.3 ns at taper ~4 (sizing/delay_inv_pvdd.csv: wn 16/wp 40 into 1 pF 0.30/0.23 ns, wn 64/wp 160
+* into 5 pF 0.37/0.28 ns).
 * A half-size last stage (taper 8) cost 13 points of efficiency at 87 % duty (78 against 91 %): kept taper 4
 XP1 x p1 PVDD PGND hv_inv wn=3 wp=7
 XP2 p1 p2 PVDD PGND hv_inv wn=11 wp=28

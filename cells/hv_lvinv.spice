@@ -1,7 +1,9 @@
 * hv_lvinv: shared by hbridge and fb_chopper (PVDD-domain gates and the AVDD gates that feed the shifters).
 * Device data used for sizes (own DC runs, tt 27 C, L = 0.5): nfet_g5v0d10v5 at Vgs 5 V: 1.81 kohm.um in triode;
 * pfet_g5v0d10v5 at Vsg 5 V: 5.1 kohm.um; nfet_g5v0d10v5 with a 1.8 V gate: 109 uA/um at Vds 2.5 V;
-* pfet_g5v0d10v5 saturated at Vsg 5 V: 289 uA/um. Hence p:n = 2.5 for equal edges.
+* pfet_g5v0d10v5 saturated at Vsg 5 V: 289 uA/um. Hence p:n = 2.5 for equal edges. (The saturated figures agree with
+* sizing/gmid_nfet_g5v0d10v5.csv and gmid_pfet_g5v0d10v5.csv, L 0.5, Vds 2.5 V: 110 uA/um at Vgs 1.8 V, 298 uA/um
+* at Vsg 5 V; the triode ones are for switches, which the tables, all in saturation, do not cover.)
 * Junctions: ad = as = 0.29 W, pd = ps = 2 (W + 0.29 nf) for every device.
 * AVDD-domain gates (1.8 V devices) that feed the shifters
 .subckt hv_lvinv A Y VP VN wn=1 wp=2.5

@@ -9,7 +9,8 @@ Audio Band" (IEEE JSSC, 2022), sections II to IV.
 
 This is the first cut: every analog block as hand-sized transistors, the chopping-clock logic as synthesisable
 SystemVerilog run inside the transistor simulation, a bench for every transistor row of the specification.
-Corners and mismatch are not closed yet, A1 is not drawn yet, and the real-number model, the logic's own bench
+Every transistor row runs at the four corners (PSRR with fixed-seed mismatch), but nothing is polished for them
+yet; A1 is not drawn yet, and the real-number model, the logic's own bench
 and flow, and the faults are later work: signoff/pending lists all of it.
 
 ## Block diagram
@@ -41,7 +42,53 @@ and flow, and the faults are later work: signoff/pending lists all of it.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run, named in the last column:
+
+- **S2**: `signoff run signoff/jurlo.toml` on a clean clone of commit c49ca7e, 2026-12-21: all four corners (tt;
+  ss_cold: ss, 1.7 V, 4.5 V, -40 C, res and cap high; ss_hot: the same at 85 C; ff_cold: ff, 1.9 V, 5.5 V, -40 C,
+  low), two fixed-seed mismatch samples a corner for the PSRR bench; transistors everywhere, A1 still schematic.
+  CI's run of the commits after it (which change no circuit or bench) is its repeat.
+- **B**: `make blocks` at tt (block benches), commit ee5cded, 2026-12-21.
+
+The specification's rows (signoff/jurlo.limits.toml):
+
+| row | limit | figure | worst where | run | status |
+|---|---|---|---|---|---|
+| PSRR at 20 kHz, 200 mVpp on PVDD | >= 70 dB | 76.4 to 91.5 dB (8 runs) | 76.4 dB, ss_cold sample 2 | S2 | met |
+| PSRR at 20 kHz, stretch | >= 79 dB | 76.4 to 91.5 dB | ss_cold sample 2 (76.4), ss_hot sample 1 (76.7) | S2 | missed (stretch) |
+| PSRR at 20 kHz, tt, mean of the two seeds | (model agreement) | 88.9 dB | | S2 | measured; the model side is not built |
+| gain at 20 kHz | 12.0 +- 0.5 dB | 12.087 to 12.139 dB | 12.139 dB, ss_hot | S2 | met |
+| efficiency at 0.5 W, both supplies | >= 75 % | 84.8 to 89.2 % (pout 0.494 to 0.500 W) | 84.8 %, ss_hot | S2 | met |
+| skew, feedback against virtual-ground chopper | <= 2 ns | 0.51 to 0.95 ns | 0.95 ns, ss_hot | S2 | met |
+| idle power, both supplies | <= 26 mW | 6.66 mW (PVDD 5.27, AVDD 1.39) | tt | S2 | met |
+| phase margin, A1's common-mode loop | >= 45 deg | 82.2 to 85.4 deg | ff_cold | S2 | met |
+| phase margin, A2 in place | >= 45 deg | 93.7 to 102.3 deg | ff_cold | S2 | met |
+| phase margin, PWM loop | >= 45 deg | 63.5 to 67.8 deg (unity gain 359 to 423 kHz) | ff_cold | S2 | met |
+| bias start-up after 1 us and 1 ms ramps | <= 5 % | 0.045 to 0.111 % | tt | S2 | met |
+| THD+N at 1 kHz; PSRR at 217 Hz; model against transistors | | | | | not built (the model) |
+| logic bench, reset test, flow | | | | | not built |
+
+![PSRR per corner and seed](docs/plots/psrr_corners.png)
+![0.5 W at tt](docs/plots/power_tt.png)
+
+Plots: tools/plots.py from run S2's records (`make plots` redraws them from the last `signoff run`).
+
+The project's rows for the design review's findings (docs/review.md):
+
+| row | limit | figure | run | status |
+|---|---|---|---|---|
+| skew asymmetry of the two chop directions (R7) | <= 0.3 ns | 0.16 to 0.21 ns (0.26 at ss_cold with PVDD 5.6 V) | S2 | met |
+| least time from a chop to an output edge, idle / 0.5 W (R4) | >= 5 ns | 85.2 to 101.5 ns / 20.7 to 28.0 ns | S2 | met |
+| chop half-periods off 10.5 CLK periods, psrr and power runs | 0 | 0 | S2 | met |
+| carrier's differential mean at 25 us, with mismatch (R10, second review case 1) | <= 1 mV | 21.4 to 32.3 mV | S2 | missed, pending |
+| level-shifter edges missed, every corner and at ss_cold with PVDD 5.6 V (second review case 2) | 0 | 0 | S2 | met |
+| skew at ss_cold with PVDD 5.6 V (second review case 2) | <= 2 ns | 1.09 ns | S2 | met |
+
+Recorded without a limit: modulation depth at 0.5 W 0.62 (ff_cold) to 0.76 (ss_hot); carrier peak 0.36 (ss_hot) to
+0.71 V (ff_cold), modulator gain 7.7 to 12.4, comparator-to-bridge delay 5.8 to 13.0 ns, loop gain at 20 kHz 39.2
+to 44.5 dB (S2, loops bench). Block figures at tt (B): A1 74 dB open loop, 92 MHz, 348 uA; A2 64 dB, 16 MHz,
+227 uA; CH_in 28.6 to 32.1 ohm over 0.45 to 1.35 V; comparator delay 3.9 to 5.3 ns, hysteresis 7.1 mV; carrier
+0.502 V peak. PSRR with DIV20 = 1 over 200 us at tt: DIV20_RESULT.
 
 ## Use
 

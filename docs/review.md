@@ -6,8 +6,8 @@ the test or run that shows it handled at this stage, and what is still to come. 
 
 - `make blocks` (the block benches of benches/blk/, logs in build/blk/), run on 2026-12-21 at commit ee5cded.
 - `signoff sim signoff/jurlo.toml BENCH --corner tt`, run on 2026-12-21 (commits named per row).
-- `signoff run signoff/jurlo.toml`: the whole sign-off, all four corners; its figures are in README.md's table,
-  each with the run that made it.
+- S2: `signoff run signoff/jurlo.toml` on a clean clone of commit c49ca7e, all four corners, two mismatch samples
+  for the PSRR bench; README.md's table has its figures.
 
 ## The design review (R1-R15)
 
@@ -15,13 +15,13 @@ the test or run that shows it handled at this stage, and what is still to come. 
 |---|---|---|---|---|
 | R1 | 1.8 V transmission gates dead near mid-rail | CH_in and CH_vir are bootstrapped NMOS switches (cells/a1_bsw.spice, constant Vgs = AVDD); A1's internal choppers lvt | benches/blk/a1_ron.sp, sweep 0.3-1.6 V (`make blocks`): CH_in 27.9-32.9 ohm over the whole sweep, 32.0 ohm max over 0.45-1.35 V; CH_vir 140.9-184.5 ohm, 179.7 max over 0.9-1.5 V; A1's folding-node chopper 200.7 ohm max; A1's gate chopper 1.89 kohm max (it carries no DC current). benches/blk/fbc_ron.sp: the CH_fb path (1 kohm sense resistor + g5v0d10v5 gate) 1165-1245 ohm over 0 to PVDD | tt only; the sweep at every corner (ss_cold, AVDD 1.7 V first) is the next issue's |
 | R2 | a comparator with two summed pairs saturates | one lvt pair behind passive res_high_po sums (cells/comparator.spice) | benches/blk/comparator_duty.sp (`make blocks`): duty against DC differential input to +-95 % of the real carrier's peak, largest error 0.0047 (duty 0.029 at -0.95, 0.978 at +0.95) | tt; ss_cold and ff_cold next |
-| R3 | the 0.5 W modulation depth was understated | the power bench prints pout_w and mod_depth | `signoff sim ... power --corner tt` (commit ee5cded, input 0.93 V peak): pout_w 0.596, mod_depth 0.751; the input is now 0.85 V peak for 0.5 W (figures in README.md) | met at tt; corners in the sign-off run |
-| R4 | chops collide with output edges | fb_chopper delays CHOP by a replica of t_pwm before its level shifters (cells/fb_chopper.spice); project rows chop_edge_psrr and chop_edge_power (>= 5 ns) | psrr and power benches print chop_edge_min_ns (tools/measure.py chopgap): 89.2 ns idle and 19.2 ns at 0.6 W at tt (commit ee5cded) | project rows in every sign-off run |
+| R3 | the 0.5 W modulation depth was understated | the power bench prints pout_w and mod_depth | S2: pout_w 0.494-0.500 W with 0.85 V peak in, mod_depth 0.62 (ff_cold) to 0.76 (ss_hot); a first run at tt with 0.93 V peak in gave 0.596 W (commit ee5cded), which set the input | shown at every corner |
+| R4 | chops collide with output edges | fb_chopper delays CHOP by a replica of t_pwm before its level shifters (cells/fb_chopper.spice); project rows chop_edge_psrr and chop_edge_power (>= 5 ns) | psrr and power benches print chop_edge_min_ns (tools/measure.py chopgap); S2: 85.2-101.5 ns idle, 20.7-28.0 ns at 0.5 W | project rows in every sign-off run |
 | R5 | CH_in's on-resistance change sets distortion outside the loop | bootstrapped CH_in, 30 um (cells/a1_chin.spice) | benches/blk/a1_gain_level.sp (`make blocks`): Ron 28.6 / 30.4 / 32.1 ohm at 0.45 / 0.9 / 1.35 V, change 3.5 ohm (<= 10), input network gain error 0.0005 %, HD3 -115 dB at 0.9 V peak differential | tt; the model's fit of Ron against voltage comes with the model |
 | R6 | the PSRR budget missed a term and mis-added | terms as revised in architecture.md | the Python error budget, tested against the review's hand values | not built yet (signoff/pending: error-budget) |
-| R7 | skew differing between chop directions leaks into the band | skew taken at commutation (currents), per direction; phi and phi-bar lanes built from the same cells; R_FB's RC in the replica | benches/skew.sp prints skew_ns and skew_asym_ns; project row skew_asym (<= 0.3 ns) | project row in every sign-off run (figures in README.md) |
+| R7 | skew differing between chop directions leaks into the band | skew taken at commutation (currents), per direction; phi and phi-bar lanes built from the same cells; R_FB's RC in the replica | benches/skew.sp prints skew_ns and skew_asym_ns; project row skew_asym (<= 0.3 ns) | S2: skew_ns 0.51-0.95, skew_asym_ns 0.16-0.21 (0.26 at ss_cold with PVDD 5.6 V) |
 | R8 | the 217 Hz stretch is capped by switch mismatch | | the error budget's 217 Hz terms; the model's psrr_217 row | not built yet (signoff/pending: model, error-budget) |
-| R9 | loop numbers were nominal only | the carrier integrates CLK through res_high_po into MIM, the loop filter's device types (cells/carrier.spice) | benches/loops.sp: pm_mod_deg with K and t_pwm measured in the same run, every corner in the sign-off run; at tt 66.0 deg, unity gain 392 kHz, loop gain 41.7 dB at 20 kHz (commit ee5cded) | the budget script over the corners is not built yet (error-budget) |
+| R9 | loop numbers were nominal only | the carrier integrates CLK through res_high_po into MIM, the loop filter's device types (cells/carrier.spice) | benches/loops.sp: pm_mod_deg with K and t_pwm measured in the same run; S2: 63.5-67.8 deg, unity gain 359-423 kHz, loop gain 39.2-44.5 dB at 20 kHz, K 7.7-12.4 | the budget script over the corners is not built yet (error-budget) |
 | R10 | the carrier starts wound up | carrier reset by RST_N; no slow servo; a res_high_po leak across each C_t (tau 3 us, see case 1); C1 and C2 shorted while EN = 0 | psrr bench prints tri_dmean_mv (the differential mean over the carrier period ending at 25 us); project row carrier_mean (<= 1 mV, with the psrr runs' mismatch). The ripple-off floor: the psrr deck with no ripple gave a 6.9 uV output tone, i.e. 83 dB against 0.1 V (hand run of benches/psrr.sp with the ripple amplitude set to 0, tt, commit ee5cded, before the 1 ns step limit and the chop clock's fix; that run's chop regularity was not checked, so this floor is not a clean one and its rerun is to come) | carrier_mean missed (mismatch samples; listed in signoff/pending with the sign-off run's figures); the floor's clean rerun is to come |
 | R11 | the DIV20 record was not coherent | tools/measure.py refuses windows that are not whole periods of tone, chop and carrier; the DIV20 bench uses 200 us | tests/test_measure.py: test_incoherent_window_is_refused, test_div20_chop_needs_200us; `make psrr-div20` (benches/psrr_div20.sp) | transistor record at tt in README.md; the model's records come with the model |
 | R12 | supply sequencing and EN release were unsafe | PVDD-domain UVLO in hbridge and fb_chopper (cells/hv_uvlo.spice); shifters' latches reset low; C1 reset differentially and C2 shorted while EN = 0; EN rises on a carrier peak (rtl/chop_clock.sv) | every whole-circuit bench starts with RST_N low and EN low and releases them; tests/rtl/tb_chop_clock.sv checks EN rises on a rising CLK edge | the start-up benches (PVDD ramp with AVDD at 0, AVDD dropout) and their rows are the next issue's |

@@ -8,7 +8,7 @@ machine had 8 cores and other runs beside these, so wall times were longer than 
 | run | command | CPU time of one run | commit |
 |---|---|---|---|
 | psrr, tt | `/usr/bin/time -f "%e %U" signoff sim signoff/jurlo.toml psrr --corner tt` | 668 s (1336 s for the two samples; wall 921 s) | 47d2216 (with the chop clock's one-threshold bridge) |
-| psrr, ff_cold | `/usr/bin/time -f "%e %U" signoff sim signoff/jurlo.toml psrr --corner ff_cold` | FF_TIME | c49ca7e |
+| psrr, ff_cold | `/usr/bin/time -f "%e %U" signoff sim signoff/jurlo.toml psrr --corner ff_cold` | 677 s (1354 s for the two samples; wall 730 s) | c49ca7e |
 | power, tt | `/usr/bin/time -f "%e %U" signoff sim signoff/jurlo.toml power --corner tt` | 742 s (one run; wall 1015 s) | 47d2216 |
 
 The 75 us benches (psrr, power) have `minutes = 45` and idle (35 us) 30: a sign-off runs all its runs side by side,
