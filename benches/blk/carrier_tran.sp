@@ -1,7 +1,7 @@
 * carrier_tran: Jurlo carrier at tt, 27 C. Carriers on one 2.1 MHz CLK:
 *   A-D: RST_N released at CLK phases 0, 1/4, 1/2, 3/4 (1 us + phase); F: as B on its own CLK with a 50.1 %
-*   duty (0.48 ns long high phase). An OTA offset is not planted here: the psrr bench's mismatch samples
-*   print the carrier's differential mean at 25 us (tri_dmean_mv) with the kit's mismatch.
+*   duty (0.48 ns long high phase). No mismatch here: carrier_mc.sp prints the differential mean at 25 us
+*   for one mismatch sample a run, and the psrr bench's samples print it in the whole circuit (tri_dmean_mv).
 *   Prints the peak differential amplitude, where the peaks fall against CLK edges, the held value before
 *   release, and, over the two whole CLK periods ending at 25 us, the differential mean (TRIP - TRIN) and
 *   the common-mode error (TRIP + TRIN)/2 - VCM (R10); also the same means ending at 20 us, whose change
