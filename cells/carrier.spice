@@ -7,48 +7,26 @@
 *   TRIP - TRIN rises while CLK is high: the top peak is at CLK's falling edge, the bottom at its rising edge.
 *   A res_high_po R_leak = 780 kohm across each C_t (tau 3 us) holds the differential mean (R10): a start
 *   error decays as exp(-t/3 us), i.e. 0.5 V -> 0.12 mV by 25 us. CMFB holds the common mode at VCM.
-*   The leak turns any static error at the virtual grounds into (1 + R_leak/R_t) = 8.3 times that much
-*   mean, so the two static error sources are removed at their root:
-*   - the OTA is chopped at the CLK edges (the carrier peaks, where its input steps anyway): its offset
-*     alternates sign every half period, which changes the two slopes equally, not the mean
-*     (mismatch samples: 12-22 mV of mean without, 0.4-1.7 mV with);
-*   - the R_t drivers are 4x the unit inverter: their Ron (and its mismatch, a static drive error
-*     dRon/R_t x 0.9 V) is 4x smaller (mismatch samples: 0.4-1.7 mV without, <= 0.71 mV with).
-*   Still seen: a CLK duty error is a real drive error (50.1 % duty: 19 mV of mean), and a DC current
-*   I drawn from an output needs I/gm at the virtual grounds (comparator sums: -0.12 (O2P - O2N)).
 *   RST_N = 0 shorts each C_t: the outputs sit at the virtual grounds (the start value) until release.
 *   Current: 10 (IB) + 40 (OTA) + 20 (CMFB) uA static, plus the clock inverters' switching.
 
 * ---------------------------------------------------------------------------------------------
 * carrier_ota: single-stage fully differential OTA (the C_t feedback compensates it), lvt NMOS pair at
 * the virtual grounds (~AVDD/2), lvt PMOS loads set by a resistive-sense CMFB.
-.subckt carrier_ota VIP VIN OP ON CH CHB IB VCM AVDD AGND
-* chopped at the CLK edges (the carrier peaks): CH = 0 straight, CH = 1 both choppers swap, so the core
-* (pair, loads) offset alternates sign each half period and only scales alternate slopes, not the mean.
-* input chopper: lvt nfet, gates at AVDD, nodes at ~AVDD/2 (Ron ~ 3 kohm into the pair's gates only)
-XSI1 VIN CHB G1 AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSI2 VIP CHB G2 AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSI3 VIP CH G1 AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSI4 VIN CH G2 AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* output chopper: transmission gates (outputs span 0.35-1.45 V over corners and modulation); the
-* core's output current flows through them, their Ron only shifts the core nodes, not OP/ON
-XSO1 CA OP CHB CH AVDD AGND carrier_tg
-XSO2 CB ON CHB CH AVDD AGND carrier_tg
-XSO3 CA ON CH CHB AVDD AGND carrier_tg
-XSO4 CB OP CH CHB AVDD AGND carrier_tg
+.subckt carrier_ota VIP VIN OP ON IB VCM AVDD AGND
 * bias mirror: gm/ID 10 at L=1 (sizing/gmid_nfet_01v8.csv, J 4.75 uA/um): 10 uA -> W 2
 XMB0 IB IB AGND AGND sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail 40 uA = 4 x unit
 XMT  TL IB AGND AGND sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=2.32 as=2.32 pd=12.6 ps=12.6
 * pair: gm/ID 15 at L=0.5 (sizing/gmid_nfet_01v8_lvt.csv, J 3.1 uA/um): 20 uA -> W 8, gm 0.3 mS:
 * loop unity gain gm/(2 pi C_out) ~ 100 MHz, 50 x the carrier, so the virtual grounds stay still
-XM1 CA G1 TL AGND sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XM2 CB G2 TL AGND sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XM1 OP VIN TL AGND sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XM2 ON VIP TL AGND sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=2.32 as=2.32 pd=12.6 ps=12.6
 * loads: gm/ID 7 at L=2 (sizing/gmid_pfet_01v8_lvt.csv, J 0.87 uA/um): 20 uA -> W 24. L=2, not 1: the
 * loads sit 0.25 V further from AVDD than the CMFB diode they copy; at L=1 (V_A ~ 8 V) that was a 3 %
 * current error, i.e. 3 mV of output CM error through the CMFB's gm
-XM3 CA NCM AVDD AVDD sky130_fd_pr__pfet_01v8_lvt L=2 W=24 nf=4 ad=6.96 as=6.96 pd=28 ps=28
-XM4 CB NCM AVDD AVDD sky130_fd_pr__pfet_01v8_lvt L=2 W=24 nf=4 ad=6.96 as=6.96 pd=28 ps=28
+XM3 OP NCM AVDD AVDD sky130_fd_pr__pfet_01v8_lvt L=2 W=24 nf=4 ad=6.96 as=6.96 pd=28 ps=28
+XM4 ON NCM AVDD AVDD sky130_fd_pr__pfet_01v8_lvt L=2 W=24 nf=4 ad=6.96 as=6.96 pd=28 ps=28
 * CMFB sense: 2 x ~530 kohm (w=0.5, 800 um), 0.1 pF feed-forward each
 XRS1 OP CMS AGND sky130_fd_pr__res_high_po w=0.5 l=800
 XRS2 ON CMS AGND sky130_fd_pr__res_high_po w=0.5 l=800
@@ -66,23 +44,6 @@ XMD2 NCM NCM AVDD AVDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12.1 nf=2 ad=3.48 as=3.
 .ends carrier_ota
 
 * ---------------------------------------------------------------------------------------------
-* carrier_tg: transmission gate, lvt nfet W 2 / pfet W 4 at L=0.15 (Ron ~ 1.5 kohm mid-rail); the pfet is
-* the standard-Vt one, as the lvt pfet needs L >= 0.35
-.subckt carrier_tg A B GN GP AVDD AGND
-XN A GN B AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP A GP B AVDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends carrier_tg
-
-* ---------------------------------------------------------------------------------------------
-* carrier_drv: R_t driver, Wn 4 / Wp 8 at L=0.15, 4 x carrier_inv (sizing/delay_inv_avdd.csv: 24-27 ps
-* into 10 fF): Ron ~ 0.3 kohm, 0.3 % of R_t; its mismatch between the two sides is a static drive error,
-* 4x smaller than the unit inverter's
-.subckt carrier_drv A Y AVDD AGND
-XP Y A AVDD AVDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=2.32 as=2.32 pd=12.6 ps=12.6
-XN Y A AGND AGND sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-.ends carrier_drv
-
-* ---------------------------------------------------------------------------------------------
 * carrier_inv: AVDD inverter, Wn 1 / Wp 2 at L=0.15 (sizing/delay_inv_avdd.csv: 45-50 ps into 10 fF);
 * its on-resistance (~1-2 kohm) is 1-2 % of R_t and the same on both sides
 .subckt carrier_inv A Y AVDD AGND
@@ -92,13 +53,13 @@ XN Y A AGND AGND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58
 
 * ---------------------------------------------------------------------------------------------
 .subckt carrier CLK RST_N TRIP TRIN VCM IB AVDD AGND
-* clock drive: two inverters (the last a carrier_drv) give DP (in phase with CLK), three give DN (inverse); the one-inverter skew
+* clock drive: two inverters give DP (in phase with CLK), three give DN (inverse); the one-inverter skew
 * (~40 ps) is symmetric at both edges, so it leaves no differential mean
 XI1 CLK K1 AVDD AGND carrier_inv
-XI2 K1 DP AVDD AGND carrier_drv
+XI2 K1 DP AVDD AGND carrier_inv
 XI3 CLK K3 AVDD AGND carrier_inv
 XI4 K3 K4 AVDD AGND carrier_inv
-XI5 K4 DN AVDD AGND carrier_drv
+XI5 K4 DN AVDD AGND carrier_inv
 * R_t = 100 kohm a side (res_high_po w=1, l=307: 324 ohm/sq + 330 ohm heads), separate instances
 XRTP DN VGN AGND sky130_fd_pr__res_high_po w=1 l=307
 XRTN DP VGP AGND sky130_fd_pr__res_high_po w=1 l=307
@@ -118,10 +79,5 @@ XIR RST_N RSTB AVDD AGND carrier_inv
 XMRP VGN RSTB TRIP AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRN VGP RSTB TRIN AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * OTA: TRIP = OP is driven from VGN (its inverting input)
-* chopper clocks from their own unit inverters (they do not load DP/DN, so the R_t drive stays
-* symmetric): CH follows CLK, CHB its inverse; their ~45 ps skew against DP/DN is the same at both
-* edges, so the chopped offset keeps a 50 % duty
-XI6 CLK CHB AVDD AGND carrier_inv
-XI7 CHB CH AVDD AGND carrier_inv
-XOTA VGP VGN TRIP TRIN CH CHB IB VCM AVDD AGND carrier_ota
+XOTA VGP VGN TRIP TRIN IB VCM AVDD AGND carrier_ota
 .ends carrier

@@ -88,7 +88,8 @@ Recorded without a limit: modulation depth at 0.5 W 0.62 (ff_cold) to 0.76 (ss_h
 0.71 V (ff_cold), modulator gain 7.7 to 12.4, comparator-to-bridge delay 5.8 to 13.0 ns, loop gain at 20 kHz 39.2
 to 44.5 dB (S2, loops bench). Block figures at tt (B): A1 74 dB open loop, 92 MHz, 348 uA; A2 64 dB, 16 MHz,
 227 uA; CH_in 28.6 to 32.1 ohm over 0.45 to 1.35 V; comparator delay 3.9 to 5.3 ns, hysteresis 7.1 mV; carrier
-0.502 V peak. PSRR with DIV20 = 1 over 200 us at tt: DIV20_RESULT.
+0.502 V peak. PSRR with DIV20 = 1 over 200 us at tt: 66.2 dB (`make psrr-div20`, commit 4814eff, before the carrier
+was chopped).
 
 ## Use
 

@@ -93,17 +93,19 @@ benches/blk/ at tt; whole-circuit runs are the sign-off benches under benches/.
   decision node, PWMB through a transmission gate and PWM through one inverter, matched.
 - **The carrier's mean jittered by +-0.4 mV between windows with a 1 ns step limit** (numerical). Fix: its block
   bench limits the step to 0.25 ns.
-- **The carrier's leak resistor amplified every static error at its virtual grounds** by (1 + R_leak/R_t) = 8.3:
-  with the kit's mismatch the differential mean sat at 12-22 mV in the block bench (benches/blk/carrier_mc.sp,
-  tt_mm seeds 1-4) and 21-32 mV in the full sign-off run. Fix, in two recorded attempts: (1) the carrier OTA is
-  chopped at the CLK edges (input chopper at the pair's gates, output chopper at its outputs), so its offset
-  alternates sign each half period and scales alternate slopes instead of moving the mean: 0.4-1.7 mV left;
-  (2) the R_t drivers are 4x the unit inverter, since their on-resistance mismatch is a static drive error too:
-  <= 0.71 mV over 8 tt seeds, 4 ss_hot, 2 ss_cold and 2 ff_cold ones. A third attempt (45 pF in series with each
-  R_t, to block the comparator's load and a CLK duty error) left a ~7 us start mode (1.43 mV at 25 us) and was
-  not kept; a two-stage chopped carrier OTA rang (its differential and common-mode loops need a real design).
-  Still open in the whole circuit: the comparator's sums draw a DC current from the carrier, and the mean moves by
-  -0.12 (O2P - O2N).
+- **The carrier's leak resistor amplifies every static error at its virtual grounds** by (1 + R_leak/R_t) = 8.3:
+  with the kit's mismatch the differential mean sits at 12-22 mV in the block bench (benches/blk/carrier_mc.sp,
+  tt_mm seeds 1-4) and 21-32 mV in the full sign-off run. Attempts, recorded: (1) the carrier OTA chopped at the
+  CLK edges (input chopper at the pair's gates, output chopper at its outputs), so its offset scales alternate
+  slopes instead of moving the mean: 0.4-1.7 mV left in the block bench; (2) with that, R_t drivers 4x the unit
+  inverter (their on-resistance mismatch is a static drive error too): <= 0.71 mV over 8 tt seeds, 4 ss_hot,
+  2 ss_cold and 2 ff_cold ones in the block bench, and 7.0-11.3 mV in the whole circuit at every corner (CI run
+  of commit eb75f2c), where the comparator's sums now dominate (they draw a DC current from the carrier, and the
+  mean moves by -0.12 (O2P - O2N)); (3) 45 pF in series with each R_t: a ~7 us start mode (1.43 mV at 25 us),
+  not kept. Attempt 2 is not in the design: with the chopped carrier in the loops bench's deck, the .ac solution
+  of A1's common-mode loop came out wrong (its loop gain rose with frequency to 240 dB; without that carrier
+  instance, or with the unchopped one, the same deck gave 84.2 degrees), and its cause was not found in time.
+  carrier_mean stays pending.
 - **The carrier's first chopper had gate and source swapped** (the pair's gates floated, the OTA railed, the carrier
   became a 1.06 V square wave). Fix: nfet pins in the order d g s b.
 - **No model for pfet_01v8_lvt at L 0.15** ("could not find a valid modelname"). Fix: the carrier's transmission

@@ -15,4 +15,5 @@ The 75 us benches (psrr, power) have `minutes = 45` and idle (35 us) 30: a sign-
 which stretches a run's wall time by about half (the first full run: 15-20 minutes a psrr run); psrr_div20
 (225 us, a make target) has 60.
 
-CI: CI_TIME
+CI: `bash .ci/run` on a clean clone with an empty HOME (as CI runs it), 8 cores: `make test` took 1592 s (26.5 min)
+at commit 6b892ea, all of it the sign-off run but for 2 s of pytest; FINAL_CI_TIME
