@@ -47,7 +47,8 @@ Every figure below comes from one run, named in the last column:
 - **S2**: `signoff run signoff/jurlo.toml` on a clean clone of commit c49ca7e, 2026-12-21: all four corners (tt;
   ss_cold: ss, 1.7 V, 4.5 V, -40 C, res and cap high; ss_hot: the same at 85 C; ff_cold: ff, 1.9 V, 5.5 V, -40 C,
   low), two fixed-seed mismatch samples a corner for the PSRR bench; transistors everywhere, A1 still schematic.
-  CI's run of the commits after it (which change no circuit or bench) is its repeat.
+  CI's run of commit ae5261e (the same circuits and benches; `.ci/run` on a clean clone, empty HOME) repeated
+  every figure of it.
 - **B**: `make blocks` at tt (block benches), commit ee5cded, 2026-12-21.
 
 The specification's rows (signoff/jurlo.limits.toml):

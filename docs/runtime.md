@@ -16,4 +16,5 @@ which stretches a run's wall time by about half (the first full run: 15-20 minut
 (225 us, a make target) has 60.
 
 CI: `bash .ci/run` on a clean clone with an empty HOME (as CI runs it), 8 cores: `make test` took 1592 s (26.5 min)
-at commit 6b892ea, all of it the sign-off run but for 2 s of pytest; FINAL_CI_TIME
+at commit 6b892ea, all of it the sign-off run but for 2 s of pytest; 1130 s (18.8 min) at commit ae5261e with the
+machine otherwise idle. Both runs ended SIGNOFF OPEN (every failure on signoff/pending), exit 0.
