@@ -1,5 +1,6 @@
 * fbc_ron: review R1 for CH_fb. On-resistance of each of fb_chopper's four transmission gates swept over the
-* signal range 0 to PVDD (both sides of a gate at the swept level, 1 mV across it), in each chop state.
+* signal range 0 to PVDD (both sides of a gate at the swept level, 1 mV across it), in each chop state. The
+* path measured includes fb_chopper's 1 kohm sense-line resistors in front of the gates.
 * Prints per gate the mean over the sweep and the value at 0 V and at PVDD, and the averaged mismatch between
 * the FBP and FBN sides for each chop state (mean over the sweep, and the mean of the two output states).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -54,6 +54,11 @@ benches/blk/ at tt; whole-circuit runs are the sign-off benches under benches/.
   print the carrier's differential mean).
 - **The bridge's coil current, stepped in 10 ps at the start of a block bench, stopped the run on timestep.** Fix:
   the bench ramps its pre-charge source over 1 ns (80 uA of error).
+- **The first loops bench did not finish its transient in 16 minutes.** The transient that measures the modulator
+  gain and t_pwm (carrier, comparator, bridge) also simulated the bench's three .ac circuits (three A1 and two A2
+  copies with 1 kF / 1 GH loop breaks). Fix: every source of the .ac circuits is scaled by a parameter that is 0
+  during the transient and 1 after it (alterparam, reset): the transient then takes about 11 s. Also met there:
+  `{pvdd}` is not substituted inside `.control`; the bench measures PVDD from its own node instead.
 - **A `.meas` result cannot be used in `.control` expressions, and a failed measure keeps an older value.** Fix: the
   benches measure in control mode (`meas tran ...`) on vectors made with `let` (control-mode `meas` takes no
   `par()` expression), and print only what measured.

@@ -13,7 +13,7 @@ the test or run that shows it handled at this stage, and what is still to come. 
 
 | # | finding | handled by | shown by | status |
 |---|---|---|---|---|
-| R1 | 1.8 V transmission gates dead near mid-rail | CH_in and CH_vir are bootstrapped NMOS switches (cells/a1_bsw.spice, constant Vgs = AVDD); A1's internal choppers lvt | benches/blk/a1_ron.sp, sweep 0.3-1.6 V (`make blocks`): CH_in 27.9-32.9 ohm over the whole sweep, 32.0 ohm max over 0.45-1.35 V; CH_vir 140.9-184.5 ohm, 179.7 max over 0.9-1.5 V; A1's folding-node chopper 200.7 ohm max; A1's gate chopper 1.89 kohm max (it carries no DC current). benches/blk/fbc_ron.sp: the CH_fb path (1 kohm sense resistor + g5v0d10v5 gate) 1165-1245 ohm over 0 to PVDD | tt only; the sweep at every corner (ss_cold, AVDD 1.7 V first) is the next issue's |
+| R1 | 1.8 V transmission gates dead near mid-rail | CH_in and CH_vir are bootstrapped NMOS switches (cells/a1_bsw.spice, constant Vgs = AVDD); A1's internal choppers lvt | benches/blk/a1_ron.sp, sweep 0.3-1.6 V (`make blocks`): CH_in 27.9-32.9 ohm over the whole sweep, 32.0 ohm max over 0.45-1.35 V; CH_vir 140.9-184.5 ohm, 179.7 max over 0.9-1.5 V; A1's folding-node chopper 200.7 ohm max; A1's gate chopper 1.89 kohm max (it carries no DC current). benches/blk/fbc_ron.sp (run by hand at commit 735f553, tt): the CH_fb path (the 1 kohm sense resistors + the g5v0d10v5 gate) 1171-1251 ohm over 0 to PVDD, the same for all four gates (no mismatch at tt: the mismatch of this path is a later issue's, with the error budget) | tt only; the sweep at every corner (ss_cold, AVDD 1.7 V first) is the next issue's |
 | R2 | a comparator with two summed pairs saturates | one lvt pair behind passive res_high_po sums (cells/comparator.spice) | benches/blk/comparator_duty.sp (`make blocks`): duty against DC differential input to +-95 % of the real carrier's peak, largest error 0.0047 (duty 0.029 at -0.95, 0.978 at +0.95) | tt; ss_cold and ff_cold next |
 | R3 | the 0.5 W modulation depth was understated | the power bench prints pout_w and mod_depth | S2: pout_w 0.494-0.500 W with 0.85 V peak in, mod_depth 0.62 (ff_cold) to 0.76 (ss_hot); a first run at tt with 0.93 V peak in gave 0.596 W (commit ee5cded), which set the input | shown at every corner |
 | R4 | chops collide with output edges | fb_chopper delays CHOP by a replica of t_pwm before its level shifters (cells/fb_chopper.spice); project rows chop_edge_psrr and chop_edge_power (>= 5 ns) | psrr and power benches print chop_edge_min_ns (tools/measure.py chopgap); S2: 85.2-101.5 ns idle, 20.7-28.0 ns at 0.5 W | project rows in every sign-off run |
@@ -35,5 +35,5 @@ the test or run that shows it handled at this stage, and what is still to come. 
 |---|---|---|---|
 | 1 | CMFB does not hold the carrier's differential DC | fixed in the design (no drift), still open against its check (listed) | a res_high_po leak across each C_t (780 kohm, tau 3 us, cells/carrier.spice): the differential mean settles instead of drifting (benches/blk/carrier_tran.sp: 0.25-0.28 mV at 25 us for RST_N released at four CLK phases; 19.8 mV with a 50.1 % CLK duty). With the kit's mismatch it settles to 21.4-32.3 mV (run S2), a static offset that the loop integrates away like a comparator offset; the 1 mV check (project row carrier_mean, run with the psrr bench's two mismatch samples a corner) misses and is listed in signoff/pending with three recorded attempts (docs/failures.md) |
 | 2 | no corner runs the level shifters at low AVDD with high PVDD | project rows | ls_flip_lowavdd_highpvdd (benches/lsflip.sp: missed output edges of every AVDD-to-PVDD shifter of hbridge and fb_chopper) and skew_lowavdd_highpvdd (benches/skew.sp), both at ss_cold (slow, -40 C, AVDD 1.7 V) with PVDD 5.6 V (5.5 V plus ripple); ls_flip at every corner |
-| 3 | the 217 Hz PSRR row runs without mismatch | not built yet | the model; signoff/pending (jurlo:spec:psrr_217) says its bench must draw fixed-seed mismatch for the model's parameters itself and report the worst draw, since the locked row has no samples |
+| 3 | the 217 Hz PSRR row runs without mismatch | not built yet | the model; signoff/pending (under the key `model`) says its bench must draw fixed-seed mismatch for the model's parameters itself and report the worst draw, since the locked row has no samples |
 | 4 | the same seed gives model and circuit different mismatch | not built yet | the model; signoff/pending (model) says its mismatch parameters come from decks that instantiate the complete jurlo.spice in the psrr bench's order, with a named device checked to draw identical values in both |
