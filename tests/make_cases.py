@@ -70,6 +70,10 @@ def main():
     write("psrr_next_bin.dat", {"v(outp)": outp2, "v(outn)": np.full_like(t, 2.5), "v(pvdd_src)": sup}, t)
     # the same record with the supply and output columns swapped: the tone is then 60 dB up, PSRR reads -60 dB
     write("psrr_swapped_columns.dat", {"v(outp)": sup, "v(outn)": np.zeros_like(t), "v(pvdd_src)": outp - outn}, t)
+    # floor (review D9): the same 60 dB tone with 30 uV at 40 kHz and 10 uV at 60 kHz (differential): the floor
+    # bins read 20 uV on average, floor_db = 20 log10(0.1 / 20e-6) = 73.979 dB
+    fl = 30e-6 * np.sin(2 * w * t + 1.1) + 10e-6 * np.sin(3 * w * t - 0.4)
+    write("psrr_floor.dat", {"v(outp)": outp + fl / 2, "v(outn)": outn - fl / 2, "v(pvdd_src)": sup}, t)
     # truncated: the file stops at 60 us, inside the 25..75 us window
     n60 = int(np.searchsorted(t, 60e-6))
     write("psrr_short.dat", cols, t, n_rows=n60)

@@ -35,6 +35,22 @@ def test_psrr_known_answer():
     assert f["supply_tone_v"] == pytest.approx(0.1, rel=1e-4)
 
 
+def test_floor_bins_known_answer():
+    rc, f, err = run("psrr", case("psrr_floor.dat"), *WIN)
+    assert rc == 0, err
+    assert f["psrr_db"] == pytest.approx(60.0, abs=0.01)
+    assert f["floor_2f_v"] == pytest.approx(30e-6, rel=1e-3)
+    assert f["floor_3f_v"] == pytest.approx(10e-6, rel=5e-3)
+    assert f["floor_db"] == pytest.approx(73.979, abs=0.02)
+    assert f["psrr_over_floor_db"] == pytest.approx(-13.979, abs=0.02)
+
+
+def test_clean_record_has_a_floor_far_below_the_tone():
+    rc, f, err = run("psrr", case("psrr_60db.dat"), *WIN)
+    assert rc == 0, err
+    assert f["floor_db"] > 120
+
+
 def test_next_bin_and_chop_tone_read_nothing_at_20k():
     rec = measure.read_record(case("psrr_next_bin.dat"))
     t, x = rec["time"], rec["v(outp)"]

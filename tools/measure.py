@@ -138,6 +138,19 @@ def cmd_psrr(a):
     print("psrr_db = %.3f" % (20 * math.log10(asup / ao)))
     print("supply_tone_v = %.6g" % asup)
     print("out_tone_v = %.6g" % ao)
+    # The record's floor (review D9): the same DFT at the next two bins of the window (2 and 3 times the tone),
+    # where a linear circuit puts nothing periodic; what is there is the record's non-coherent content (settling,
+    # a loop pattern that does not repeat in the window, the solver's edge placement). The tone's own harmonics
+    # would land there too, so the figure can only overstate the floor. psrr_db within 10 dB of floor_db bounds
+    # the PSRR rather than measuring it.
+    bins = [abs(tone(t, out, a.start, a.stop, k * a.tone)) for k in (2, 3)]
+    floor = 0.5 * (bins[0] + bins[1])
+    if floor <= 0:
+        raise MeasureError("floor bins are exactly zero: not a record of a simulation")
+    print("floor_2f_v = %.6g" % bins[0])
+    print("floor_3f_v = %.6g" % bins[1])
+    print("floor_db = %.3f" % (20 * math.log10(asup / floor)))
+    print("psrr_over_floor_db = %.3f" % (20 * math.log10(floor / ao)))
 
 
 def cmd_power(a):
