@@ -4,6 +4,8 @@
 #   make test   pytest, then `signoff run` on each configuration under signoff/, then the pending list
 #   make blocks the block benches of benches/blk/ at tt (review checks R1, R2, R5 among them), logs in build/blk/
 #   make psrr-div20  PSRR at tt with DIV20 = 1 over 200 us (recorded, no limit; about 30 minutes)
+#   make mc     PSRR at tt over 10 fixed-seed mismatch samples (recorded in docs/design.md; not CI)
+#   make budget the error budget's PSRR beside each whole-circuit psrr_20k of the last `signoff run`
 #   make plots  redraws docs/plots/ from the last `signoff run` (needs matplotlib)
 #   make tables regenerates the gm/ID and delay tables in sizing/ (about 1.5 minutes on 3 cores)
 #   make cases  regenerates the synthetic records in tests/cases/
@@ -24,6 +26,8 @@ sim: all
 test: all
 	$(PYTHON) -m pytest -q tests
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+	@echo "== the error budget's PSRR from the block rows, beside the whole-circuit figure (tools/budget.py)"
+	$(PYTHON) tools/budget.py table build/signoff/jurlo/spec/values.csv
 	@echo "== signoff/pending: the unmet figures and what is not built yet"
 	@cat signoff/pending
 
@@ -38,6 +42,12 @@ blocks:
 psrr-div20: all
 	$(SIGNOFF) sim signoff/jurlo.toml psrr_div20 --corner tt
 
+mc: all
+	$(SIGNOFF) sim signoff/jurlo.toml psrr --corner tt --samples 10 --out build/mc
+
+budget:
+	$(PYTHON) tools/budget.py table build/signoff/jurlo/spec/values.csv
+
 plots:
 	$(PYTHON) tools/plots.py
 
@@ -50,4 +60,4 @@ cases:
 clean:
 	rm -rf build
 
-.PHONY: all sim test blocks psrr-div20 plots tables cases clean
+.PHONY: all sim test blocks psrr-div20 mc budget plots tables cases clean
