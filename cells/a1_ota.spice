@@ -1,7 +1,8 @@
 * a1_ota: A1's OTA, fully differential folded cascode, lvt NMOS input pair, chopped.
 * OUTP - OUTN = +A (INP - INN). Input chopper (lvt transmission gates) at the pair's gates, output chopper
 * (lvt PMOS switches) between the folding nodes D1/D2 and the PMOS cascodes, so that the pair and the PMOS
-* current sources are both inside the chopper. CHOP = 0 straight, CHOP = 1 swapped at both ends.
+* current sources are both inside the chopper, and a third chopper swapping the NMOS sinks (on the CMFB's control)
+* between the two outputs. CHOP = 0 straight, CHOP = 1 swapped at every chopper.
 * Currents: tail 160 uA (80 uA a side), PMOS sources 160 uA, output branches 80 uA (C1 needs ~45 uA peak:
 * PWM ripple +-25 uA plus signal); total ~360 uA with the bias branches (budget 600 uA).
 * Gain ~ gm1 (gm_pc ro_pc (ro_p || ro_1) || gm_nc ro_nc ro_n) ~ 1.2 mS x ~5 M: ~75 dB.
@@ -63,6 +64,15 @@ XMC2 OUTP VCP E2 AVDD sky130_fd_pr__pfet_01v8 L=1 W=120 nf=12 ad=17.4 as=17.4 pd
 XMN3 OUTN VCN K1 AGND sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMN4 OUTP VCN K2 AGND sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * ---- NMOS sinks on the CMFB control: 80 uA, 5 uA/um at L=1 (gm/ID ~ 9.7) -> W 16 ----
-XMN1 K1 VCTRL AGND AGND sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMN2 K2 VCTRL AGND AGND sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMN1 J1 VCTRL AGND AGND sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMN2 J2 VCTRL AGND AGND sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* ---- sink chopper: the sinks sit outside the output chopper, and the CMFB moves VCTRL to carry C1's common-mode
+* current (X's ripple through C1), so their gm mismatch turned common mode into an unchopped differential current:
+* chopped CMRR 81-96 dB with the kit's mismatch (benches/a1_cmrr.sp, five corners, two samples). Swapping the sinks
+* with the same CHOP moves that current to the chop frequency: 102-113 dB. lvt NMOS at ~0.25 V with Vgs = AVDD:
+* W 8 ~ 60 ohm, 5 mV at 80 uA, a small degeneration of the NMOS cascodes. ----
+XSK1 J1 CHOPB K1 AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSK2 J2 CHOPB K2 AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSK3 J1 CHOP K2 AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSK4 J2 CHOP K1 AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 .ends a1_ota
