@@ -1,5 +1,6 @@
 # Jurlo: build, simulate, test.
 #   make        builds what the benches need from source: the chop_clock RTL compiled for d_cosim (Icarus)
+#   make layout draws a1_core from layout/a1_core.tcl (Magic) into build/layout/: GDS and a PNG (KLayout)
 #   make sim    the whole circuit at tt: gain, efficiency and PSRR (the main job), with their figures
 #   make test   pytest, then `signoff run` on each configuration under signoff/, then the pending list
 #   make blocks the block benches of benches/blk/ at tt (review checks R1, R2, R5 among them), logs in build/blk/
@@ -11,9 +12,19 @@
 #   make cases  regenerates the synthetic records in tests/cases/
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: build/chop_clock.vvp
+all: build/chop_clock.vvp layout
+
+layout: build/layout/a1_core.gds
+
+build/layout/a1_core.gds: layout/a1_core.tcl layout/render.py
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/a1_core.tcl > magic.log 2>&1 < /dev/null
+	@if grep -qE '^Error|Can.t' build/layout/magic.log; then grep -E '^Error|Can.t' build/layout/magic.log; exit 1; fi
+	test -s $@
+	klayout -b -r layout/render.py -rd gds=build/layout/a1_core.gds -rd png=build/layout/a1_layout.png
 
 build/chop_clock.vvp: rtl/chop_clock.sv
 	@mkdir -p build

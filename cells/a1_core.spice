@@ -3,12 +3,16 @@
 * virtual ground S: a rising INP makes O1P fall. With CHOP = 0, CH_in passes INP to R_IN of X_P and CH_vir
 * passes X_P to S_P; with CHOP = 1 both swap. R_FB joins FBP to X_P (the crossing is in fb_chopper).
 * X sits at 0.8 Vin,cm + 0.1 PVDD = 0.93-1.43 V; the OTA's input CM follows it, its output CM is VCM.
-* C1 = 20 pF per side (MIM 100 x 100 um), reset while EN = 0 (review R12, see below).
+* C1 = 20 pF per side (16 MIM units of 24.9 x 24.9 um), reset while EN = 0 (review R12, see below).
 * Needs a1_chin, a1_bsw, a1_chvir, a1_res, a1_ota, a1_cmfb.
 .subckt a1_core INP INN FBP FBN O1P O1N CHOP CHOPB EN CLK IB VCM AVDD AGND
 * Bootstrap start: a DC operating point leaves a switch that is on from t = 0 unbootstrapped (a1_bsw).
-* While EN = 0 the crossed sets (PHB) are held on and the straight sets (PHA) off; EN's rise (CHOP = 0 after
-* reset) turns PHB off and PHA on, a real turn-on that fires PHA's bootstraps; PHB's fire at the first chop.
+* While EN = 0 the crossed sets (PHB) are held on and the straight sets (PHA) off. chop_clock raises CHOP and EN
+* together (rtl/chop_clock.sv), but this block's CHOP is CHOPLV, fb_chopper's replica of CHOP, which holds the
+* straight state while EN = 0 and follows CHOP's rise ~13.5 ns later (t_pwm replica and lanes; benches/seq_rst.sp
+* prints t_en_chop_ns). So EN's rise, with CHOP here still 0, turns PHB off and PHA on, a real turn-on that fires
+* PHA's bootstraps; PHB's caps recharge in that gap and fire at the first chop (review D6: benches/seq_rst.sp
+* prints their gate voltage at the first chop against the second, row chin_boot_first).
 * One inverting stage each, same for both directions of CHOP:
 *   PHA = NOR(CHOP, ENB) = CHOPB while EN = 1;  PHB = NAND(CHOPB, EN) = CHOP while EN = 1.
 XENI EN ENB AVDD AGND a1_cmfb_inv
@@ -37,21 +41,14 @@ XRFN5 NFN4 NFN5 AGND a1_res
 XRFN6 NFN5 NFN6 AGND a1_res
 XRFN7 NFN6 NFN7 AGND a1_res
 XRFN8 NFN7 XN AGND a1_res
-* estimated wire load: X and S nets (resistor array to switches to the OTA, ~200 um of met1/met2)
-CWXP XP AGND 40f
-CWXN XN AGND 40f
-CWSP SP AGND 40f
-CWSN SN AGND 40f
-* estimated wire load: R_FB nets, the long run from the pads/fb_chopper to the array
-CWFP FBP AGND 50f
-CWFN FBN AGND 50f
 XCHVIR XP XN SP SN PHB PHA AVDD AGND a1_chvir
 * A1: S_P to its inverting input, so that O1P falls as S_P rises
 XOTA SN SP O1P O1N VCTRL VBNR CHOP CHOPB IB AVDD AGND a1_ota
 XCMFB O1P O1N VCTRL VCM VBNR CLK EN AVDD AGND a1_cmfb
-* C1: 20 pF each side, MIM 100 x 100 um (~2 fF/um2)
-XC1P SP O1P sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC1N SN O1N sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* C1: 20 pF each side as 16 MIM units of 24.9 x 24.9 um (2 fF/um2 + 0.19 fF/um of edge: 20.14 pF; the kit's
+* generator draws at most 30 x 30 um), laid out as a 4 x 8 checkerboard of P and N units
+XC1P SP O1P sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 m=16
+XC1N SN O1N sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 m=16
 * C1 reset while EN = 0 (review R12), as a differential short: O1P-O1N and S_P-S_N joined, O1 held at VCM,
 * VCTRL held at VBNR (in a1_cmfb). Both C1 then hold the same X_cm - VCM (~0.3 V): no differential charge
 * (the integrator cannot wind up on A1's offset), and the CM charge is already the running one, so EN's rise
