@@ -7,6 +7,7 @@
 #   make psrr-div20  PSRR at tt with DIV20 = 1 over 200 us (recorded, no limit; about 30 minutes)
 #   make mc     PSRR at tt over 10 fixed-seed mismatch samples (recorded in docs/design.md; not CI)
 #   make budget the error budget's PSRR beside each whole-circuit psrr_20k of the last `signoff run`
+#   make loopgain  the PWM loop's gain in a whole-circuit transient at 0.5 W, tt and ff_cold (review D4; not CI)
 #   make plots  redraws docs/plots/ from the last `signoff run` (needs matplotlib)
 #   make tables regenerates the gm/ID and delay tables in sizing/ (about 1.5 minutes on 3 cores)
 #   make cases  regenerates the synthetic records in tests/cases/
@@ -56,6 +57,9 @@ psrr-div20: all
 mc: all
 	$(SIGNOFF) sim signoff/jurlo.toml psrr --corner tt --samples 10 --out build/mc
 
+loopgain: all
+	$(SIGNOFF) sim signoff/long/jurlo_long.toml loopgain --out build/loopgain
+
 budget:
 	$(PYTHON) tools/budget.py table build/signoff/jurlo/spec/values.csv
 
@@ -71,4 +75,4 @@ cases:
 clean:
 	rm -rf build
 
-.PHONY: all sim test blocks psrr-div20 mc budget plots tables cases clean
+.PHONY: all sim test blocks psrr-div20 mc loopgain budget plots tables cases clean

@@ -14,10 +14,17 @@ Rpg pgnd 0 0.05
 Vcm incm 0 0.9
 Rsp incm inp 100
 Rsn incm inn 100
-Vclk clk 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
+* CLK, RST_N and DIV20 as driven on chip (review D11): 200 ohm source impedance (a clock or logic driver's
+* output) and 0.5 ns edges; the pins' wire loads are in jurlo.spice. clkduty sets CLK's duty at mid-swing.
+.param clkduty=0.5
+.param tedge=0.5n
+Vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {clkduty*tclk-tedge} {tclk})
+Rclk clk_s clk 200
 * reset released mid-phase of CLK, well clear of its edges
-Vrst rst_n 0 pwl(0 0 {1.25*tclk} 0 {1.25*tclk+1n} {vdd})
-Vdiv div20 0 {vdd}
+Vrst rst_s 0 pwl(0 0 {1.25*tclk} 0 {1.25*tclk+tedge} {vdd})
+Rrst rst_s rst_n 200
+Vdiv div_s 0 {vdd}
+Rdiv div_s div20 200
 Vload outp nl 0
 Rload nl nl2 8
 Lload nl2 outn 44u

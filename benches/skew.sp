@@ -1,5 +1,9 @@
 * skew: sign-off bench for R7. fb_chopper (CH_fb and its replica) and a1_core's CH_vir (a1_chvir) driven by
-* CHOPLV/CHOPLVB. Bridge-like output states: OUTP at PVDD through 0.52 ohm, OUTN at 0 through 0.30 ohm
+* CHOPLV/CHOPLVB as in the circuit (review D5): CHOPLV/CHOPLVB run over the routed line's estimated load (75 fF
+* each, as in jurlo.spice) to a1_core's gating gates (its own a1_core_nor2/a1_core_nand2), which drive CH_vir and
+* CH_in (a1_chin, inputs through their 100 ohm at 0.9 V, outputs through R_IN to X), and to A1's input, output
+* and sink choppers (the lvt switches of a1_ota, copied here with their channels at their operating levels). Bridge-like
+* output states: OUTP at PVDD through 0.52 ohm, OUTN at 0 through 0.30 ohm
 * (the bridge's on-resistances). R_FB per side: 8 a1_res units (res_high_po, w 1.41, 12.5 kohm) from FBP/FBN to
 * nodes held at 1.1 V (the X level), 4 fF estimated wire load at each joint. CH_vir: XP/XN held at
 * 1.1 V +- 10 mV, SP/SN at 1.1 V. Commutation is read on currents: CH_fb's where the R_FB current at the X
@@ -19,6 +23,29 @@
 .include ../cells/a1_bsw.spice
 .include ../cells/a1_chvir.spice
 .include ../cells/a1_res.spice
+.include ../cells/a1_chin.spice
+.include ../cells/a1_core.spice
+* A1's chopper switches as loads on CHOPLV (C) and CHOPLVB (CB): a1_ota's input chopper (XTS*/XTX*, channels at
+* the S level, 1.1 V), output chopper (XSO*, channels at the folding nodes, ~AVDD - 0.3 V) and sink chopper
+* (XSK*, channels at the sinks' nodes, ~0.3 V), same devices
+.subckt a1_chop_load C CB VS VF VK AVDD AGND
+XTS1N VS CB VS AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTS1P VS C VS AVDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTS2N VS CB VS AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTS2P VS C VS AVDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTX1N VS C VS AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTX1P VS CB VS AVDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTX2N VS C VS AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTX2P VS CB VS AVDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSO1 VF C VF AVDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=8 ad=1.16 as=2.32 pd=11.2 ps=22.4
+XSO2 VF C VF AVDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=8 ad=1.16 as=2.32 pd=11.2 ps=22.4
+XSO3 VF CB VF AVDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=8 ad=1.16 as=2.32 pd=11.2 ps=22.4
+XSO4 VF CB VF AVDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=8 ad=1.16 as=2.32 pd=11.2 ps=22.4
+XSK1 VK CB VK AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSK2 VK CB VK AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSK3 VK C VK AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSK4 VK C VK AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+.ends a1_chop_load
 * AVDD from {vdd} and PVDD from {pvdd}, which signoff sets at each corner
 VAVDD AVDD 0 {vdd}
 VPVDD PVDD 0 {pvdd}
@@ -69,7 +96,23 @@ VX1 XP 0 1.11
 VX2 XN 0 1.09
 VSP SP 0 1.1
 VSN SN 0 1.1
-XCV XP XN SP SN CHOPLV CHOPLVB AVDD 0 a1_chvir
+* CHOPLV's route and a1_core's front end: gating (PHA = NOR(CHOPLV, ENB), PHB = NAND(CHOPLVB, EN)), CH_vir, CH_in
+CWL CHOPLV 0 75f
+CWLB CHOPLVB 0 75f
+VENB ENB 0 0
+XGA CHOPLV ENB PHA AVDD 0 a1_core_nor2
+XGB CHOPLVB EN PHB AVDD 0 a1_core_nand2
+XCV XP XN SP SN PHB PHA AVDD 0 a1_chvir
+VINC INC 0 0.9
+RIP INC INP 100
+RIN INC INN 100
+XCI INP INN RP RN PHB PHA AVDD 0 a1_chin
+RRP RP XP 25k
+RRN RN XN 25k
+VAS AS 0 1.1
+VAF AF 0 {vdd-0.3}
+VAK AK 0 0.3
+XCL CHOPLV CHOPLVB AS AF AK AVDD 0 a1_chop_load
 .save i(VXP) i(VXN) i(VSP) i(VSN) v(CHOP) v(CHOPLV) v(CHOPLVB) v(FBP) v(FBN)
 .control
 set num_threads=1

@@ -1,19 +1,27 @@
 * carrier: differential triangle for the Jurlo PWM modulator.
 *   CLK and its inverse (made here) drive res_high_po R_t = 100 kohm into the virtual grounds of a fully
-*   differential integrator with MIM C_t = 3.85 pF a side, the loop filter's device types, so the
-*   carrier amplitude tracks R_FB C1 over corners (R9). Per side the output moves
-*   (AVDD/2 - I/gm) (T/2) / (R_t C_t) = 0.5 Vpp, i.e. 0.5 V peak differential at tt (R_t is 107 kohm with
-*   the inverter and heads, and the virtual ground gives up I/gm ~ 30 mV of the 0.9 V drive).
+*   differential integrator with MIM C_t = 3.85 pF a side, the loop filter's device types, so the carrier
+*   amplitude tracks R_FB C1 over corners (R9). Per side the output moves (AVDD/2 - I/gm) (T/2) / (R_t C_t)
+*   = 0.5 Vpp, i.e. 0.5 V peak differential at tt (R_t is 107 kohm with the inverter and heads, and the virtual
+*   ground gives up I/gm ~ 30 mV of the 0.9 V drive).
 *   TRIP - TRIN rises while CLK is high: the top peak is at CLK's falling edge, the bottom at its rising edge.
 *   A res_high_po R_leak = 780 kohm across each C_t (tau 3 us) holds the differential mean (R10): a start
 *   error decays as exp(-t/3 us), i.e. 0.5 V -> 0.12 mV by 25 us. CMFB holds the common mode at VCM.
-*   RST_N = 0 shorts each C_t: the outputs sit at the virtual grounds (the start value) until release.
+*   Duty (review D13, open): a CLK duty D other than 50 % puts a DC current (2 D - 1) AVDD / R_t into C_t,
+*   which the leak holds as a differential mean of ~19 mV per 0.1 % of duty. A 40 pF coupling cap in series
+*   with each R_t removed that (gain and efficiency at 48 and 52 % within 0.04 dB and 0.02 % of each other),
+*   with it the whole circuit's PSRR at tt fell to 57.4 dB, the 40 and 60 kHz bins at 88 and 67 uV
+*   (docs/failures.md; its mode (R_t + R_leak) C_s ~ 35 us is the suspect, not shown), so it is not in this cell.
+*   RST_N = 0 shorts each C_t (the outputs sit at the virtual grounds, the start value), with the drives cut
+*   off and R_t's ends held at VCM.
 *   Current: 10 (IB) + 40 (OTA) + 20 (CMFB) uA static, plus the clock inverters' switching.
 
 * ---------------------------------------------------------------------------------------------
 * carrier_ota: single-stage fully differential OTA (the C_t feedback compensates it), lvt NMOS pair at
-* the virtual grounds (~AVDD/2), lvt PMOS loads set by a resistive-sense CMFB.
-.subckt carrier_ota VIP VIN OP ON IB VCM AVDD AGND
+* the virtual grounds (~AVDD/2), lvt PMOS loads set by a resistive-sense CMFB. CMS (the sense node) and
+* CMSG (the CMFB pair's gate) are joined by the carrier; they are two pins so that benches/loops_cm.sp can
+* break the common-mode loop there.
+.subckt carrier_ota VIP VIN OP ON IB VCM CMS CMSG AVDD AGND
 * bias mirror: gm/ID 10 at L=1 (sizing/gmid_nfet_01v8.csv, J 4.75 uA/um): 10 uA -> W 2
 XMB0 IB IB AGND AGND sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail 40 uA = 4 x unit
@@ -32,11 +40,19 @@ XRS1 OP CMS AGND sky130_fd_pr__res_high_po w=0.5 l=800
 XRS2 ON CMS AGND sky130_fd_pr__res_high_po w=0.5 l=800
 XCS1 OP CMS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XCS2 ON CMS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
-* CMFB pair: tail 20 uA (2 x unit), lvt gm/ID 15 at L=0.5 -> W 4. Single stage, so the loads take the
-* diode on the VCM side: a rising CM starves that diode, NCM rises and the loads pull the outputs down
-XMTC TC IB AGND AGND sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMC1 NCD CMS TC AGND sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMC2 NCM VCM TC AGND sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* CMFB pair: 2 x 10 uA (a unit each), lvt gm/ID 15 at L=0.5 -> W 4. Single stage, so the loads take the
+* diode on the VCM side: a rising CM starves that diode, NCM rises and the loads pull the outputs down.
+* Degenerated (review D3): with one shared tail the CM loop crossed 1 at 43-55 MHz with 38-54 deg of margin
+* (benches/loops_cm.sp), past the pole of NCM (the diode against the loads' L 2 gates). R_dg = 15 kohm between
+* the two halves' sources (no DC through it, so no headroom lost) cuts the pair's gm by 1 + gm R_dg / 2 ~ 2.3:
+* 65-105 deg. More (40 kohm: 124-152 deg) left the CM loop too weak to hold the output CM (-7.8 mV at ss_cold
+* against -5 mV here; the comparator's sums take the carrier's CM on both sides, so it cancels there).
+* res_high_po w=1, l=45: 324 ohm/sq + heads
+XMTC1 TC1 IB AGND AGND sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTC2 TC2 IB AGND AGND sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRDG TC1 TC2 AGND sky130_fd_pr__res_high_po w=1 l=45
+XMC1 NCD CMSG TC1 AGND sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMC2 NCM VCM TC2 AGND sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 * diodes: 10 uA each, half a load's width at the same L (loads carry 20 uA), +0.8 %: trims the rest of
 * the systematic load-against-diode error (1.1 mV of CM at tt)
 XMD1 NCD NCD AVDD AVDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12.1 nf=2 ad=3.48 as=3.48 pd=15.2 ps=15.2
@@ -52,14 +68,10 @@ XN Y A AGND AGND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58
 .ends carrier_inv
 
 * ---------------------------------------------------------------------------------------------
-.subckt carrier CLK RST_N TRIP TRIN VCM IB AVDD AGND
-* clock drive: two inverters give DP (in phase with CLK), three give DN (inverse); the one-inverter skew
-* (~40 ps) is symmetric at both edges, so it leaves no differential mean
-XI1 CLK K1 AVDD AGND carrier_inv
-XI2 K1 DP AVDD AGND carrier_inv
-XI3 CLK K3 AVDD AGND carrier_inv
-XI4 K3 K4 AVDD AGND carrier_inv
-XI5 K4 DN AVDD AGND carrier_inv
+* carrier_net: the integrator's network around the OTA (a cell of its own so that benches/loops_cm.sp
+* breaks the differential loop at the OTA's gates with the very same network). DP/DN are the clock drives,
+* VGP/VGN the OTA's inputs, TRIP/TRIN its outputs; RSTB = 1 holds the reset.
+.subckt carrier_net DP DN VGP VGN TRIP TRIN RSTB AGND
 * R_t = 100 kohm a side (res_high_po w=1, l=307: 324 ohm/sq + 330 ohm heads), separate instances
 XRTP DN VGN AGND sky130_fd_pr__res_high_po w=1 l=307
 XRTN DP VGP AGND sky130_fd_pr__res_high_po w=1 l=307
@@ -74,10 +86,31 @@ XRNN VGP CNN AGND sky130_fd_pr__res_high_po w=1 l=9
 * R_leak = 780 kohm a side (res_high_po w=0.5, l=1167: 668 ohm/sq): tau = R_leak C_t = 3 us
 XRLP VGN TRIP AGND sky130_fd_pr__res_high_po w=0.5 l=1167
 XRLN VGP TRIN AGND sky130_fd_pr__res_high_po w=0.5 l=1167
-* reset: RST_N = 0 shorts C_t (lvt nfet, gate at AVDD, nodes near AVDD/2: Ron ~ 2 kohm)
-XIR RST_N RSTB AVDD AGND carrier_inv
+* reset: RSTB = 1 shorts C_t (lvt nfets, gate at AVDD, nodes near AVDD/2: Ron ~ 2 kohm)
 XMRP VGN RSTB TRIP AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRN VGP RSTB TRIN AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* OTA: TRIP = OP is driven from VGN (its inverting input)
-XOTA VGP VGN TRIP TRIN IB VCM AVDD AGND carrier_ota
+.ends carrier_net
+
+* ---------------------------------------------------------------------------------------------
+.subckt carrier CLK RST_N TRIP TRIN VCM IB AVDD AGND
+* clock drive: two inverters give DP (in phase with CLK), three give DN (inverse); the one-inverter skew
+* (~40 ps) is symmetric at both edges, so it leaves no differential mean
+XI1 CLK K1 AVDD AGND carrier_inv
+XI2 K1 DPI AVDD AGND carrier_inv
+XI3 CLK K3 AVDD AGND carrier_inv
+XI4 K3 K4 AVDD AGND carrier_inv
+XI5 K4 DNI AVDD AGND carrier_inv
+XIR RST_N RSTB AVDD AGND carrier_inv
+XIR2 RSTB RSTD AVDD AGND carrier_inv
+* reset: the drives are cut off and R_t's ends held at VCM, so no current flows through R_t while C_t is
+* shorted. The series gates (Wn 2 / Wp 4, ~0.4 kohm, the same on both sides) add ~0.4 % to R_t.
+XTDPN DPI RSTD DP AGND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTDPP DPI RSTB DP AVDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTDNN DNI RSTD DN AGND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTDNP DNI RSTB DN AVDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHDP DP RSTB VCM AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHDN DN RSTB VCM AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNET DP DN VGP VGN TRIP TRIN RSTB AGND carrier_net
+* OTA: TRIP = OP is driven from VGN (its inverting input); its CM sense CMS drives its CMFB pair (CMSG)
+XOTA VGP VGN TRIP TRIN IB VCM CMS CMS AVDD AGND carrier_ota
 .ends carrier

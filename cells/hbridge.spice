@@ -55,4 +55,8 @@ XN5 n4 GN PVDD PGND hv_inv wn=430 wp=535 nfn=18 nfp=22 mp=2
 * Junctions given: the body diodes carry the coil current in the dead time.
 XMP OUT GP PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1000 nf=20 m=10 ad=290 as=290 pd=2011.6 ps=2011.6
 XMN OUT GN PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1000 nf=20 m=6 ad=290 as=290 pd=2011.6 ps=2011.6
+* estimated wire loads of the power gates' buses (review D11): the 10 mm pfet as 200 fingers of 50 um in rows,
+* ~2 mm of gate bus at ~0.15 fF/um; the 6 mm nfet ~1.3 mm
+CWGP GP PGND 0.3p
+CWGN GN PGND 0.2p
 .ends hb_leg

@@ -11,4 +11,21 @@ xtri CLK RST_N trip trin vcm ib_tri AVDD AGND carrier
 xcmp o2p o2n trip trin pwm pwmb ib_cmp AVDD AGND comparator
 xhb pwm pwmb en OUTP OUTN AVDD AGND PVDD PGND hbridge
 xfbc chop en OUTP OUTN fbp fbn choplv choplvb AVDD AGND PVDD PGND fb_chopper
+* Estimated wire loads of the long nets between blocks (review D11), at ~0.15 fF/um for met1-met3 with fringe
+* over the floorplan's distances; a1_core's own nets carry theirs in its extracted layout, the power gates in hbridge.
+* CLK: pin to chop_clock, carrier and a1_core's CMFB, ~800 um
+CWCLK CLK AGND 120f
+* EN: chop_clock to a1_core, a2, hbridge and fb_chopper, ~800 um
+CWEN en AGND 120f
+* CHOP: chop_clock to fb_chopper, ~400 um
+CWCHOP chop AGND 60f
+* CHOPLV, CHOPLVB: fb_chopper's replica to a1_core (gating gates, A1's choppers), ~500 um each, side by side
+CWCLV choplv AGND 75f
+CWCLVB choplvb AGND 75f
+* PWM, PWMB: comparator to hbridge, ~500 um each
+CWPWM pwm AGND 75f
+CWPWMB pwmb AGND 75f
+* OUTP, OUTN: bridge to the pads, wide metal (~20 um x 300 um) and the pad: ~1 pF each to PGND
+CWOP OUTP PGND 1p
+CWON OUTN PGND 1p
 .ends

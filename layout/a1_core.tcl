@@ -45,15 +45,15 @@ proc bsw {row p vin vout phi wsw cbw} {
     inv $row ${p}I $phi ${p}PHIB
     dev $row ${p}MSW n [list $wsw 0.15 [expr {max(1, int($wsw / 5))}]] [list $vout ${p}G $vin AGND]
     dev $row ${p}CB c [list $cbw] [list ${p}T ${p}B]
-    dev $row ${p}MC pl {1 0.35 1} [list ${p}T ${p}G AVDD ${p}T]
-    dev $row ${p}MT pl {2 0.35 1} [list ${p}G ${p}Q ${p}T ${p}T]
+    dev $row ${p}MC p {1 0.35 1} [list ${p}T ${p}G AVDD ${p}T]
+    dev $row ${p}MT p {2 0.35 1} [list ${p}G ${p}Q ${p}T ${p}T]
     dev $row ${p}MG1 n {1 0.15 1} [list ${p}G AVDD ${p}N1 AGND]
     dev $row ${p}MG2 n {1 0.15 1} [list ${p}N1 ${p}PHIB AGND AGND]
     dev $row ${p}MB1 n {1 0.15 1} [list ${p}B ${p}PHIB AGND AGND]
     dev $row ${p}MB2 n {2 0.15 1} [list ${p}B ${p}G $vin AGND]
     dev $row ${p}MK n {0.5 0.15 1} [list ${p}Q $phi ${p}B AGND]
     dev $row ${p}MQ n {0.5 0.15 1} [list ${p}Q ${p}G ${p}B AGND]
-    dev $row ${p}MQP pl {0.5 0.35 1} [list ${p}Q $phi AVDD AVDD]
+    dev $row ${p}MQP p {0.5 0.35 1} [list ${p}Q $phi AVDD AVDD]
 }
 # a chopper's switch pair in one row, the second mirrored (its devices in reverse order)
 proc bswpair {row p1 vin1 vout1 p2 vin2 vout2 phi wsw cbw} {

@@ -91,6 +91,40 @@ def main():
     write("power_known.dat", cols, t)
     chop_case("chop_regular.dat")
     chop_case("chop_one_short.dat", short_at=3)
+    loopgain_case("loopgain_known.dat")
+    seq_case("seq_step.dat")
+
+
+# loop gain at the injected tones of benches/loopgain.sp (magnitude, degrees): |T| = 1 falls between 410 and
+# 570 kHz, where tests/test_measure.py interpolates the known answer
+LG_TONES = (290e3, 410e3, 570e3)
+LG_T = ((2.0, -100.0), (1.2, -115.0), (0.7, -130.0))
+
+
+def loopgain_case(name):
+    """A series injection at three tones: X = Y + injection, Y = -T X at each tone, on uneven steps to 130 us;
+    both sides also carry a 3.4 V 20 kHz signal and a 2.1 MHz +-2.5 V square wave (the same on both, as the
+    bridge output is), and the residue column a 0.2 mV 20 kHz tone."""
+    rng = np.random.default_rng(3)
+    t1 = 130e-6
+    steps = rng.uniform(10e-9, 30e-9, size=int(t1 / 10e-9) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    edges = [k / (2 * F_CAR) for k in range(1, int(t1 * 2 * F_CAR) + 2)]
+    t = np.unique(np.round(np.concatenate((t, edges, np.array(edges) + EDGE)), 15))
+    t = t[t <= t1]
+    common = 3.4 * np.sin(2 * math.pi * F_TONE * t) + square(t, F_CAR, 2.5)
+    x = common.copy()
+    y = common.copy()
+    for k, (f, (mag, deg)) in enumerate(zip(LG_TONES, LG_T)):
+        w = 2 * math.pi * f
+        ph = 0.3 * k
+        # X's tone = 1 / (1 + T) of the injection (50 mV), Y's = -T X
+        xa = 0.05 / abs(1 + mag * np.exp(1j * math.radians(deg)))
+        x += xa * np.sin(w * t + ph)
+        y += -mag * xa * np.sin(w * t + ph + math.radians(deg))
+    res = 2e-4 * np.sin(2 * math.pi * F_TONE * t + 0.7)
+    write(name, {"v(fbx_p)": 2.5 + x / 2, "v(fbx_n)": 2.5 - x / 2, "v(outp)": 2.5 + y / 2, "v(outn)": 2.5 - y / 2,
+                 "v(xa1.sp)": 1.2 + res / 2, "v(xa1.sn)": 1.2 - res / 2}, t)
 
 
 def chop_case(name, short_at=None):
@@ -112,5 +146,21 @@ def chop_case(name, short_at=None):
     write(name, {"v(outp)": outp, "v(outn)": 5.0 - outp, "v(xdut.choplv)": chop}, t)
 
 
+def seq_case(name):
+    """Start-up record for measure.py seq (review R12): the AD-mode idle output, OUTP and OUTN complementary
+    2.1 MHz square waves of +-2.5 V about 2.5 V (a +-5 V differential square whose own average over whole
+    carrier periods is 0), with a 30 mV differential step from 20 us on, and a supply-current column of 1 mA with
+    one 0.7 A spike at 30 us. Over windows of two carrier periods the largest |average| is 30 mV (from the first
+    whole window after 20 us) and the peak current 700 mA."""
+    t = times(seed=5)
+    sq = square(t, F_CAR, 2.5)
+    step = np.where(t >= 20e-6, 30e-3, 0.0)
+    i = np.full_like(t, 1e-3)
+    k = int(np.searchsorted(t, 30e-6))
+    i[k] = 0.7
+    write(name, {"v(outp)": 2.5 + sq + step / 2, "v(outn)": 2.5 - sq - step / 2, "ipvdd": i}, t)
+
+
 if __name__ == "__main__":
     main()
+

@@ -111,3 +111,64 @@ def test_chop_half_periods(name, irregular):
     assert rc == 0, err
     assert f["chop_irregular"] == irregular
     assert 0 < f["chop_edge_min_ns"] < 1e9 / 2.1e6
+
+
+LG = ["--tones", "290e3", "410e3", "570e3", "--x", "v(fbx_p)", "v(fbx_n)", "--y", "v(outp)", "v(outn)",
+      "--periods", "20e3", "100e3", "2.1e6"]
+
+
+def test_loopgain_known_answer():
+    import make_cases
+    rc, f, err = run("loopgain", case("loopgain_known.dat"), "--start", "25e-6", "--stop", "125e-6", *LG,
+                     "--residue", "v(xa1.sp)", "v(xa1.sn)", "--signal", "20e3")
+    assert rc == 0, err
+    for fr, (mag, deg) in zip(make_cases.LG_TONES, make_cases.LG_T):
+        assert f["lg_db_%g" % (fr / 1e3)] == pytest.approx(20 * math.log10(mag), abs=1e-3)
+        assert f["lg_deg_%g" % (fr / 1e3)] == pytest.approx(deg, abs=0.02)
+    # |T| = 1 between 410 and 570 kHz: linear in log f
+    d0, d1 = 20 * math.log10(1.2), 20 * math.log10(0.7)
+    u = d0 / (d0 - d1)
+    fu = 10 ** (math.log10(410e3) + u * (math.log10(570e3) - math.log10(410e3)))
+    assert f["mod_fu_khz"] == pytest.approx(fu / 1e3, abs=0.01)
+    assert f["pm_deg"] == pytest.approx(180 - 115 - 15 * u, abs=0.02)
+    assert f["residue_mv"] == pytest.approx(0.2, rel=1e-4)
+
+
+def test_loopgain_without_a_bracket_is_refused():
+    # the two lower tones both have |T| > 1: no unity-gain frequency between them, and no extrapolation
+    args = list(LG)
+    args.remove("570e3")
+    rc, f, err = run("loopgain", case("loopgain_known.dat"), "--start", "25e-6", "--stop", "125e-6", *args)
+    assert rc == 2 and "not extrapolated" in err
+    assert "pm_deg" not in f and "mod_fu_khz" not in f
+
+
+def test_loopgain_incoherent_window_is_refused():
+    # 50 us holds 14.5 periods of 290 kHz
+    rc, f, err = run("loopgain", case("loopgain_known.dat"), "--start", "25e-6", "--stop", "75e-6", *LG)
+    assert rc == 2 and "refused" in err and not f
+
+
+SEQ = ["--start", str(2 / 2.1e6), "--stop", str(2 / 2.1e6 + 70 * 1e-6 / 1.05), "--window", str(2 / 2.1e6)]
+
+
+def test_seq_known_answer():
+    # windows of two carrier periods: the PWM square wave averages to 0, the 30 mV step reads 30 mV
+    rc, f, err = run("seq", case("seq_step.dat"), *SEQ)
+    assert rc == 0, err
+    assert f["out_avg_max_mv"] == pytest.approx(30.0, abs=0.05)
+    assert f["out_avg_at_us"] >= 20.0
+    assert f["ipvdd_pk_ma"] == pytest.approx(700.0, rel=1e-9)
+
+
+def test_seq_windows_must_tile():
+    rc, f, err = run("seq", case("seq_step.dat"), "--start", "1e-6", "--stop", "10.5e-6", "--window", "1e-6")
+    assert rc == 2 and "refused" in err and not f
+
+
+def test_seq_incoherent_window_reads_the_pwm():
+    # 1 us is 2.1 carrier periods: the +-5 V square wave leaks ~0.5 V into the average, which is why the rows
+    # use windows of whole carrier periods
+    rc, f, err = run("seq", case("seq_step.dat"), "--start", "1e-6", "--stop", "11e-6", "--window", "1e-6")
+    assert rc == 0, err
+    assert f["out_avg_max_mv"] > 100

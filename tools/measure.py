@@ -20,6 +20,18 @@ chopgap prints chop_edge_min_ns, the least time between a chop transition and an
 with --chop-half N, chop_irregular: the chop half-periods of the whole record that are not N CLK periods.
   measure.py flips FILE --start S --stop S --pairs IN:OUT ...
 flips prints ls_missed, the output edges missing against the input edges (level shifters that fail to flip).
+  measure.py loopgain FILE --start S --stop S --tones F1 F2 ... --x A B --y C D --periods F ...
+                      [--residue A B --signal F]
+loopgain prints, at each injected tone, the loop gain T = -(C - D)/(A - B) as lg_db_<kHz> and lg_deg_<kHz>
+(X = A - B on the injected side, Y = C - D on the return side), then mod_fu_khz and pm_deg: where |T| crosses
+1, interpolated linearly in log f between the two tones that bracket it (no extrapolation: refused if no two
+tones bracket it), and pm = 180 + phase(T) there. --periods names the frequencies that must also fit the
+window whole (signal, chop, carrier). With --residue, the amplitude of A - B at --signal as residue_mv.
+  measure.py seq FILE --start S --stop S [--window S] [--out A B] [--current NAME]
+seq (review R12, supply sequencing and start) prints out_avg_max_mv, the largest |mean(A - B)| over the
+consecutive windows (1 us by default) that tile [start, stop] (a DC step on the speaker), the window where it
+falls (out_avg_at_us, its start), and ipvdd_pk_ma, the largest |current| of the named column in [start, stop]
+(a leg high into the coil, or shoot-through). The windows must tile the span exactly.
 Exit status 2 with a message on stderr for a refused window, a truncated record, a missing column or a bad number.
 """
 import argparse
@@ -241,6 +253,76 @@ def cmd_flips(a):
     print("ls_missed = %d" % missed)
 
 
+def cmd_loopgain(a):
+    """Loop gain from a series injection: at each tone, T = -Y/X by the whole-period DFT of both columns."""
+    freqs = {"tone %g Hz" % f: f for f in a.tones}
+    freqs.update({"period %g Hz" % f: f for f in a.periods})
+    if a.residue:
+        freqs["signal"] = a.signal
+    check_window(a.start, a.stop, freqs)
+    if sorted(a.tones) != list(a.tones) or len(set(a.tones)) != len(a.tones) or len(a.tones) < 2:
+        raise MeasureError("give two or more distinct tones in rising order")
+    rec = read_record(a.file)
+    t = column(rec, "time")
+    x = column(rec, a.x[0]) - column(rec, a.x[1])
+    y = column(rec, a.y[0]) - column(rec, a.y[1])
+    lg = []
+    for f in a.tones:
+        xf = tone(t, x, a.start, a.stop, f)
+        yf = tone(t, y, a.start, a.stop, f)
+        if abs(xf) <= 0:
+            raise MeasureError("no injected tone at %g Hz on the injected side" % f)
+        tf = -yf / xf
+        lg.append(tf)
+        print("lg_db_%g = %.3f" % (f / 1e3, 20 * math.log10(abs(tf))))
+        print("lg_deg_%g = %.2f" % (f / 1e3, math.degrees(np.angle(tf))))
+    if a.residue:
+        r = column(rec, a.residue[0]) - column(rec, a.residue[1])
+        print("residue_mv = %.5g" % (1e3 * abs(tone(t, r, a.start, a.stop, a.signal))))
+    db = [20 * math.log10(abs(v)) for v in lg]
+    # phase unwrapped from the lowest tone, in degrees
+    ph = np.degrees(np.unwrap(np.angle(lg)))
+    for k in range(len(lg) - 1):
+        if db[k] >= 0 > db[k + 1]:
+            lf0, lf1 = math.log10(a.tones[k]), math.log10(a.tones[k + 1])
+            u = db[k] / (db[k] - db[k + 1])
+            fu = 10 ** (lf0 + u * (lf1 - lf0))
+            phu = ph[k] + u * (ph[k + 1] - ph[k])
+            pm = 180.0 + phu
+            # a phase already past -180 at a lower tone than the crossing is read as such, not wrapped
+            while pm > 180:
+                pm -= 360
+            print("mod_fu_khz = %.2f" % (fu / 1e3))
+            print("pm_deg = %.2f" % pm)
+            return
+    raise MeasureError("|T| does not fall through 1 between two of the tones (%s dB): no unity-gain frequency "
+                       "inside them; not extrapolated" % ", ".join("%.2f" % v for v in db))
+
+
+def cmd_seq(a):
+    """Largest |average| of the differential output over consecutive windows, and the peak supply current."""
+    span = a.stop - a.start
+    n = span / a.window
+    if a.window <= 0 or n < 1 or abs(n - round(n)) > 1e-6 * n:
+        raise MeasureError("windows of %g s do not tile %g..%g s: refused" % (a.window, a.start, a.stop))
+    rec = read_record(a.file)
+    t = column(rec, "time")
+    out = column(rec, a.out[0]) - column(rec, a.out[1])
+    cur = column(rec, a.current)
+    worst, at = -1.0, None
+    for k in range(int(round(n))):
+        w0 = a.start + k * a.window
+        m = abs(mean(t, out, w0, w0 + a.window))
+        if m > worst:
+            worst, at = m, w0
+    inside = (t >= a.start) & (t <= a.stop)
+    if not np.any(inside):
+        raise MeasureError("no record point inside %g..%g s" % (a.start, a.stop))
+    print("out_avg_max_mv = %.4f" % (worst * 1e3))
+    print("out_avg_at_us = %.3f" % (at * 1e6))
+    print("ipvdd_pk_ma = %.4f" % (np.max(np.abs(cur[inside])) * 1e3))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -269,9 +351,30 @@ def main(argv=None):
     p.add_argument("--start", type=float, required=True)
     p.add_argument("--stop", type=float, required=True)
     p.add_argument("--pairs", nargs="+", required=True, help="INPUT:OUTPUT column pairs")
+    p = sub.add_parser("seq")
+    p.add_argument("file")
+    p.add_argument("--start", type=float, required=True)
+    p.add_argument("--stop", type=float, required=True)
+    p.add_argument("--window", type=float, default=1e-6)
+    p.add_argument("--out", nargs=2, default=["v(outp)", "v(outn)"])
+    p.add_argument("--current", default="ipvdd", help="supply current column")
+    p = sub.add_parser("loopgain")
+    p.add_argument("file")
+    p.add_argument("--start", type=float, required=True)
+    p.add_argument("--stop", type=float, required=True)
+    p.add_argument("--tones", type=float, nargs="+", required=True, help="injected tones, rising")
+    p.add_argument("--x", nargs=2, required=True, help="injected side, differential: A B")
+    p.add_argument("--y", nargs=2, required=True, help="return side, differential: C D")
+    p.add_argument("--periods", type=float, nargs="*", default=[],
+                   help="other frequencies the window must hold whole (signal, chop, carrier)")
+    p.add_argument("--residue", nargs=2, help="differential pair whose amplitude at --signal is printed")
+    p.add_argument("--signal", type=float, help="the signal tone for --residue")
     a = ap.parse_args(argv)
+    if a.cmd == "loopgain" and a.residue and a.signal is None:
+        ap.error("--residue needs --signal")
     try:
-        {"psrr": cmd_psrr, "power": cmd_power, "chopgap": cmd_chopgap, "flips": cmd_flips}[a.cmd](a)
+        {"psrr": cmd_psrr, "power": cmd_power, "chopgap": cmd_chopgap, "flips": cmd_flips,
+         "loopgain": cmd_loopgain, "seq": cmd_seq}[a.cmd](a)
     except MeasureError as e:
         print("measure.py: %s" % e, file=sys.stderr)
         return 2

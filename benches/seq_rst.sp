@@ -1,0 +1,68 @@
+* seq_rst: RST_N released at several CLK phases (review R12; D6). Both supplies up, inputs shorted through their
+* 100 ohm to 0.9 V; RST_N rises at 2 + rstph CLK periods (the row sweeps rstph over the CLK period). EN then rises
+* with CHOP on the next rising CLK edge (rtl/chop_clock.sv), a1_core's chop arrives ~t_pwm later through
+* fb_chopper's replica, and the integrators leave their reset. tools/measure.py seq prints the largest |average|
+* of OUTP - OUTN over 1 us windows from 1 us to 12 us (a DC step on the speaker at the start) and the peak PVDD
+* current. D6: CH_in's crossed switches (PHB: xchin.xs3, xchin.xs4), on while EN = 0 unbootstrapped, turn off at
+* EN's rise and on again at the first chop, with ~t_pwm + the replica's delay to recharge their bootstrap caps.
+* The bench prints their gate-to-input voltage 30 ns into the first chop (chin_boot_first_v, the worse of the two)
+* and into the second (chin_boot_second_v), and the ratio (chin_boot_ratio).
+.include ../cells/jurlo.spice
+.include ../cells/a1_core.spice
+.include ../cells/chop_clock.spice
+.param tclk={1/2.1e6}
+.param rstph=0.25
+* CLK, RST_N and DIV20 as driven on chip (review D11): 200 ohm and 0.5 ns edges
+.param clkduty=0.5
+.param tedge=0.5n
+Vavdd avdd 0 {vdd}
+Vpvdd pvdd_src 0 {pvdd}
+Rpv pvdd_src pvdd 0.05
+Rpg pgnd 0 0.05
+Vcm incm 0 0.9
+Rsp incm inp 100
+Rsn incm inn 100
+Vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {clkduty*tclk-tedge} {tclk})
+Rclk clk_s clk 200
+Vrst rst_s 0 pwl(0 0 {(2+rstph)*tclk} 0 {(2+rstph)*tclk+tedge} {vdd})
+Rrst rst_s rst_n 200
+Vdiv div_s 0 0
+Rdiv div_s div20 200
+Vload outp nl 0
+Rload nl nl2 8
+Lload nl2 outn 44u
+Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
+.option trtol=1
+* a1_core's inner nodes are named as in its extracted netlist, which signoff simulates (the drawn a1_core: an
+* inner net x1/n reads xdut.xa1.x1_n); `signoff sim --schematic` would need the dotted names.
+.control
+save v(outp) v(outn) i(vpvdd) v(avdd) v(xdut.en) v(xdut.xa1.phb) v(inp) v(inn)
+save v(xdut.xa1.xchin_xs3_g) v(xdut.xa1.xchin_xs4_g)
+tran 1n 12u 0 1n
+let ipvdd = -i(vpvdd)
+* the first two rises of PHB after EN's rise: the first and second chops that turn the crossed switches on
+let vh = vecmax(v(avdd))/2
+meas tran ten when v(xdut.en)=$&vh rise=1
+meas tran tc1 when v(xdut.xa1.phb)=$&vh rise=1 td=$&ten
+meas tran tc2 when v(xdut.xa1.phb)=$&vh rise=2 td=$&ten
+let b3 = v(xdut.xa1.xchin_xs3_g) - v(inp)
+let b4 = v(xdut.xa1.xchin_xs4_g) - v(inn)
+let ta1 = tc1 + 30e-9
+let ta2 = tc2 + 30e-9
+meas tran b31 find b3 at=$&ta1
+meas tran b41 find b4 at=$&ta1
+meas tran b32 find b3 at=$&ta2
+meas tran b42 find b4 at=$&ta2
+let chin_boot_first_v = min(b31, b41)
+let chin_boot_second_v = min(b32, b42)
+let chin_boot_ratio = chin_boot_first_v / chin_boot_second_v
+let t_en_chop_ns = (tc1 - ten)*1e9
+echo "t_en_chop_ns = $&t_en_chop_ns"
+echo "chin_boot_first_v = $&chin_boot_first_v"
+echo "chin_boot_second_v = $&chin_boot_second_v"
+echo "chin_boot_ratio = $&chin_boot_ratio"
+set wr_singlescale
+set wr_vecnames
+wrdata seq_rst.dat v(outp) v(outn) ipvdd
+.endc
+.end
