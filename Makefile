@@ -8,6 +8,7 @@
 #   make mc     PSRR at tt over 10 fixed-seed mismatch samples (recorded in docs/design.md; not CI)
 #   make budget the error budget's PSRR beside each whole-circuit psrr_20k of the last `signoff run`
 #   make loopgain  the PWM loop's gain in a whole-circuit transient at 0.5 W, tt and ff_cold (review D4; not CI)
+#   make duty   gain and efficiency at 48 and 52 % CLK duty, tt and ss_hot (review D13; not CI)
 #   make plots  redraws docs/plots/ from the last `signoff run` (needs matplotlib)
 #   make tables regenerates the gm/ID and delay tables in sizing/ (about 1.5 minutes on 3 cores)
 #   make cases  regenerates the synthetic records in tests/cases/
@@ -60,6 +61,9 @@ mc: all
 loopgain: all
 	$(SIGNOFF) sim signoff/long/jurlo_long.toml loopgain --out build/loopgain
 
+duty: all
+	$(SIGNOFF) sim signoff/long/jurlo_long.toml power --corner tt,ss_hot --out build/duty
+
 budget:
 	$(PYTHON) tools/budget.py table build/signoff/jurlo/spec/values.csv
 
@@ -75,4 +79,4 @@ cases:
 clean:
 	rm -rf build
 
-.PHONY: all sim test blocks psrr-div20 mc loopgain budget plots tables cases clean
+.PHONY: all sim test blocks psrr-div20 mc loopgain duty budget plots tables cases clean

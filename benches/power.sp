@@ -34,6 +34,8 @@ Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 * Step control as in psrr.sp: step limit 1 ns and trtol 1 (a 5 ns limit let the simulator step across a whole
 * PWM edge, so some bridge edges landed ~1.1 ns early).
 .option trtol=1
+* KLU: the same figures to 5 digits in ~18 % less CPU on the whole circuit (idle bench at tt, tool notes); CI time
+.option klu
 * a1_core's inner nodes are named as in its extracted netlist, which signoff simulates (the drawn a1_core: an
 * inner net x1/n reads xdut.xa1.x1_n); `signoff sim --schematic` would need the dotted names.
 .control

@@ -34,6 +34,8 @@ Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 * ~1.1 ns early; 14 of 105 such edges, all at PVDD < 4.93 V, read as 63.96 dB at tt. 1 ns alone still let one
 * deck shift every edge; 1 ns with trtol 1 placed every edge (3.2 ns PWM to output) at the same run time.
 .option trtol=1
+* KLU: the same figures to 5 digits in ~18 % less CPU on the whole circuit (idle bench at tt, tool notes); CI time
+.option klu
 .control
 save v(outp) v(outn) v(pvdd_src) v(xdut.choplv) v(xdut.trip) v(xdut.trin)
 tran 1n 225u 0 1n

@@ -34,6 +34,8 @@ Rload nl nl2 8
 Lload nl2 outn 44u
 Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 .option trtol=1
+* KLU: the same figures to 5 digits in ~18 % less CPU on the whole circuit (idle bench at tt, tool notes); CI time
+.option klu
 .control
 save v(outp) v(outn) i(vpvdd) v(pvdd_src) v(avdd)
 tran 1n 22u 0 1n

@@ -7,11 +7,14 @@ is second order with AD-mode PWM at 2.1 MHz, and its main figure is a power-supp
 (100 kHz), on alternate carrier peaks, after "A Chopper Class-D Amplifier for PSRR Improvement Over the Entire
 Audio Band" (IEEE JSSC, 2022), sections II to IV.
 
-This is the first cut: every analog block as hand-sized transistors, the chopping-clock logic as synthesisable
-SystemVerilog run inside the transistor simulation, a bench for every transistor row of the specification.
-Every transistor row runs at the four corners (PSRR with fixed-seed mismatch), but nothing is polished for them
-yet; A1 is not drawn yet, and the real-number model, the logic's own bench
-and flow, and the faults are later work: signoff/pending lists all of it.
+This is the second cut: every analog block as hand-sized transistors at the five corners of the locked limits,
+A1's core drawn (layout/a1_core.tcl) and simulated from its extracted layout in every whole-circuit bench, the
+chopping-clock logic as synthesisable SystemVerilog run inside the transistor simulation, the error budget
+(tools/budget.py) with its block rows, and the design reviews' cases as project rows. The real-number model, the
+logic's own bench and flow, and the datasheet are later work; signoff/pending lists all of it, and every unmet row.
+
+Pins: `jurlo INP INN CLK RST_N DIV20 OUTP OUTN AVDD AGND PVDD PGND`. CLK is 2.1 MHz at AVDD swing with a duty of
+50 +- 0.1 % (the carrier turns a duty error into an offset of ~19 mV per 0.1 %: review D13, open).
 
 ## Block diagram
 
@@ -31,11 +34,11 @@ and flow, and the faults are later work: signoff/pending lists all of it.
 | block | file | what it is |
 |---|---|---|
 | bias | cells/bias.spice | constant-gm reference with start-up, 10 uA branches, buffered VCM |
-| a1_core | cells/a1_core.spice with a1_ota, a1_cmfb, a1_chin, a1_chvir, a1_bsw, a1_res | CH_in (bootstrapped), R_IN 2 units, R_FB 8 units, CH_vir (bootstrapped), A1 (chopped folded cascode, NMOS pair, switched-capacitor CMFB), C1 20 pF MIM a side |
+| a1_core | cells/a1_core.spice with a1_ota, a1_cmfb, a1_chin, a1_chvir, a1_bsw, a1_res; drawn by layout/a1_core.tcl | CH_in (bootstrapped), R_IN 2 units, R_FB 8 units, CH_vir (bootstrapped), A1 (chopped folded cascode, NMOS pair, sinks chopped too, switched-capacitor CMFB), C1 20 pF a side as 16 MIM units |
 | a2 | cells/a2.spice | second integrator: two-stage Miller OTA, lvt pair, continuous CMFB, R2 100 k, C2 24 pF with Rz |
 | carrier | cells/carrier.spice | triangle from CLK through res_high_po into MIM, fully differential with CMFB and a leak resistor, reset by RST_N |
 | comparator | cells/comparator.spice | one lvt pair behind passive res_high_po sums, hysteresis, PWM and PWMB |
-| fb_chopper | cells/fb_chopper.spice with cells/hv_*.spice | CH_fb (g5v0d10v5 transmission gates), t_pwm delay, level shifters, PVDD drivers, the replica making CHOPLV |
+| fb_chopper | cells/fb_chopper.spice with cells/hv_*.spice | CH_fb (g5v0d10v5 transmission gates on reduced-swing gate rails, sense lines with 1 kohm and 20 pF), t_pwm delay, level shifters, PVDD drivers, the replica making CHOPLV |
 | hbridge | cells/hbridge.spice with cells/hv_*.spice | UVLO, level shifters, break-before-make dead time, taper-4 drivers, 10 mm pfet and 6 mm nfet switches |
 | chop_clock | rtl/chop_clock.sv, run through cells/chop_clock.spice | /21 (/20 on DIV20) chopping clock and EN, by ngspice's d_cosim in Icarus |
 | top | cells/jurlo.spice | `jurlo INP INN CLK RST_N DIV20 OUTP OUTN AVDD AGND PVDD PGND` |
@@ -94,14 +97,16 @@ was chopped).
 
 ## Use
 
-    make sim     # the whole circuit at tt: gain, efficiency and PSRR, with their figures (about 25 minutes)
-    make test    # pytest, then `signoff run` on each configuration under signoff/, then signoff/pending
+    make sim     # the whole circuit at tt: gain, efficiency and PSRR, with their figures (about an hour)
+    make test    # pytest, then `signoff run` on each configuration under signoff/, the budget table, signoff/pending
 
-`make` builds what the benches need (the chop_clock RTL compiled for d_cosim). `make blocks` runs the block benches
-(benches/blk/), `make psrr-div20` the DIV20 PSRR record, `make tables` regenerates the sizing tables.
+`make` builds what the benches need (the chop_clock RTL compiled for d_cosim, A1's layout by Magic into
+build/layout/). `make blocks` runs the block benches (benches/blk/), `make psrr-div20` the DIV20 PSRR record,
+`make loopgain` the PWM loop's gain in a whole-circuit transient (review D4), `make mc` PSRR at tt over 10 seeds,
+`make budget` the error budget beside the last sign-off run's PSRR, `make tables` the sizing tables.
 
-Jurlo needs the `signoff` command, the project's sign-off, besides ngspice 45 with d_cosim, Icarus Verilog and
-Yosys. The last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+Jurlo needs the `signoff` command, the project's sign-off, besides ngspice 45 with d_cosim, Icarus Verilog,
+Yosys, Magic, KLayout and netgen with the sky130A kit under $PDK_ROOT. The last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list (signoff/pending), which CI prints.
 
 ## Where things are
@@ -115,6 +120,10 @@ everything that failed is on the pending list (signoff/pending), which CI prints
 - tools/measure.py: coherent single-bin DFT on the simulator's own time points, PSRR, gain, efficiency, the least
   chop-to-edge time and missed level-shifter edges; tested on synthetic records (tests/make_cases.py writes them
   into tests/cases/).
-- signoff/jurlo.toml (includes the locked signoff/jurlo.limits.toml), signoff/pending.
+- layout/a1_core.tcl: A1's core drawn by one Magic script; signoff/a1.toml its DRC, LVS, extraction and row.
+- signoff/jurlo.toml (includes the locked signoff/jurlo.limits.toml and the project's rows in signoff/inc/),
+  signoff/long/ (the D4 loop-gain rows, `make loopgain`), signoff/pending.
+- tools/budget.py: the PSRR error budget (tested against the review's hand values, tests/test_budget.py); it writes
+  signoff/inc/budget.toml's limits.
 - docs/: review.md (the design review's findings and what shows each handled), failures.md (each design failure,
   its cause and fix), design.md (where the first cut departs from the plan), runtime.md (run times and CI time).

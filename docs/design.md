@@ -19,14 +19,14 @@ with the ports it gives; these are the places where it does something else or mo
   whole-circuit transient stopped (docs/failures.md). The resistors add 1 % to R_FB (+0.09 dB of gain, inside the
   12.0 +- 0.25 dB design target). They sit on the output side of CH_fb, so their mismatch is an R_FB mismatch
   that the chopping does not remove, budgeted like CH_fb's (<= 3.5 ohm): each is three large units in parallel
-  (sigma 0.92 ohm between sides). They do not solve the gate stress of review R13, which stays open.
+  (sigma 0.92 ohm between sides). The gate stress of review R13 is handled by the reduced-swing drive below.
 - **The carrier has a leak resistor across each C_t** (the second review's case 1): the fully differential CMFB
   holds only the common mode, so the differential mean is held by R_leak = 780 kohm (tau 3 us). The leak
   multiplies any static error at the virtual grounds by (1 + R_leak/R_t) = 8.3: with the kit's mismatch the mean
   sits at 21-32 mV (run S2), a static offset that the loop takes as a comparator offset. A carrier with its OTA
   chopped at the CLK edges and 4x R_t drivers took that to 7-11 mV in the whole circuit but broke the loops
-  bench's .ac (docs/failures.md), so it waits for the next issue. A CLK duty error moves the mean too (about
-  19 mV for 50.1 %): the CLK pin needs a duty specification, or a drive that ignores duty.
+  bench's .ac (docs/failures.md). A CLK duty error moves the mean too (about 19 mV per 0.1 % of duty); see the
+  second cut's notes below.
 - **The comparator's passive sums load the carrier and A2** (2 x 100 kohm a side). The carrier's single-stage OTA
   gives its outputs about 12 kohm at the signal's frequencies, so its differential mean moves by about -0.12 x
   (O2P - O2N) at full modulation (seen in the first whole-circuit power run). It acts as a slightly higher
@@ -48,3 +48,52 @@ with the ports it gives; these are the places where it does something else or mo
 - **One mismatch sample's operating point at ff_cold needs ngspice's transient op:** dynamic and true gmin stepping
   and source stepping fail, and ngspice's transient operating point then succeeds ("Transient op finished
   successfully"). The run's chop and figures are regular; why the plain operating point fails is still open.
+
+## Second cut (issue 6): corners, mismatch, the drawn A1
+
+Runs named here are those of docs/review.md (S3, H, A1).
+
+- **A1 is drawn** (layout/a1_core.tcl, one Magic script: a device table from the schematic, rows, one metal3 track a
+  net over each row and metal4 columns for nets that span rows; R_IN and R_FB as one common-centroid row of 20 units
+  with a dummy at each end, the input pair ABBA, each chopper's switch pair mirrored, C1 as 16 + 16 MIM units of
+  24.9 um in a 4 x 8 checkerboard). signoff/a1.toml: DRC clean, LVS match (217 devices, 14 ports), 6.8 pF of
+  extracted capacitance, a1_gain_20k 11.44-11.79 dB at five corners (run A1); every whole-circuit bench simulates
+  the extracted a1_core. The largest extracted loads: S_P/S_N about 1.29 pF each (0.96 pF of it fringe to O1 at
+  the MIM edges, in parallel with C1, +4.7 %), O1 about 1.48 pF. A psrr run with A1 extracted takes about 1.6 times
+  the CPU of the schematic one (35.0 against 21.3 minutes at tt, H).
+- **The error budget** (tools/budget.py) follows the plan's terms. Its block rows read, over five corners and two
+  samples (H, commit f1e663d): the CH_fb path's mismatch after chopping 0.78-1.13 ohm (limit 3.51), CH_in's
+  0.02-0.79 ohm (limit 1.97), A1's chopped CMRR 102.0-112.8 dB (limit 83.98). Its largest term was A1's CMRR
+  (81.3 dB at ss_cold before the sink chopper: docs/failures.md), so that is where the stretch was aimed: with the
+  sink chopper every block term is past 90 dB and the budget's sum sits on the skew and floor terms. S3's
+  `make budget` table prints the budget's PSRR beside each whole-circuit figure; they differ where the
+  whole-circuit figure sits on its record's floor (D9) and at ff_hot, where the whole circuit carries a chop-rate
+  square wave of +-48-50 mV whose amplitude moves with the ripple, a term the budget does not have (cause open).
+- **The record's floor (D9)** is the solver's: ngspice's default reltol (1e-3) leaves ~10 ps of PWM edge placement
+  that does not repeat from one chop period to the next, mostly in the carrier periods after each chop; with the
+  kit's mismatch it fills the 20-60 kHz bins with 4-8 uV (82-88 dB against the ripple). reltol 1e-4 takes it to
+  0.14-0.24 uV (113 dB) on the same records, at about twice the run time (a nominal pair run side by side: 18
+  against 41 minutes). CI already runs about 30 whole-circuit records with A1 extracted, so the psrr bench keeps
+  the default and psrr_floor stays listed: the options are reltol 1e-4 in the psrr deck alone (about +10 runs'
+  worth of CI time), or the model carrying the long, clean records (the next issue).
+- **A1's sink chopper.** A fourth chopper swaps A1's NMOS sinks between the outputs, with the same CHOP as the
+  others, so that their mismatch, through which the CMFB carries C1's common-mode current, lands at the chop rate.
+  The sinks' static mismatch current is now part of the chop-rate residue that the pair's offset already made.
+- **fb_chopper** drives CH_fb from reduced rails, VGH = PVDD - VGL = 9/11 PVDD (a res_high_po divider with MIM
+  decoupling), and its switches are 13/36 um so their on-resistance stays where it was; the replica lane's dummy
+  loads and reading inverter follow. The 20 pF sense caps add a 20 ns RC to the feedback (about 3 deg at 400 kHz,
+  which the transient loop gain includes and the stand-in does not) and ~2.2 mW of idle power with the divider.
+  Open: the sense caps see PVDD + 0.2 V against the MIM's 5.0 V ("MiM capacitors" in the kit's Device Details);
+  a series pair with its middle at PVDD/2 is the next step. The bridge's dead-time caps see up to PVDD too.
+- **A1's gain in place (D7)** limits no row: loop gain 95.6-98.6 dB at 217 Hz, 82.2-84.5 dB at 1 kHz, 39.2-44.6 dB
+  at 20 kHz; the virtual-ground residue at 20 kHz and 0.5 W is 1.24 mV at tt and 1.68 mV at ff_cold (H). The first
+  integrator flattens below about 0.6 kHz (A1's finite gain with C1), about 9 dB of loop gain at 217 Hz.
+- **The carrier's mean (D8)** costs modulation range one-sidedly: at 16.5-36.2 mV (tt with mismatch, H) against the
+  carrier's 0.36 V peak at ss_hot, the comparator reaches one side up to 10 % sooner, so of the 0.93 the blocks are
+  sized for, about 0.83 is left on that side at ss_hot, still above the 0.76 that 0.5 W needs there (run S2).
+- **CLK duty (D13).** The carrier turns a duty error into a differential mean of ~19 mV per 0.1 %. The coupling-cap
+  carrier that removed that cost the whole circuit's PSRR, so the CLK pin accepts 50 +- 0.1 % duty (a mean of
+  +-19 mV, 5 % of the carrier's peak at ss_hot); a duty-proof carrier stays open (signoff/pending: clk-duty).
+- **The transient loop gain (D4)** is the one to trust: it reads 6-7 deg less margin than the stand-in (59.8 against
+  66.6 deg at tt, 56.7 against 63.2 at ff_cold, H), which leaves out fb_chopper's sense RC (~3 deg) and the PWM's
+  ripple and sampling phase; the loop gains agree within 1 dB at 410 kHz.

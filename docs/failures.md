@@ -125,3 +125,78 @@ benches/blk/ at tt; whole-circuit runs are the sign-off benches under benches/.
   both hold together only with slower gate edges.
 - **A half-size last driver stage (taper 8, to slow the gate edges) cost 13 points of bridge efficiency** at 87 %
   duty (+250 mW from PVDD). Cause not found. Fix: back to taper 4.
+
+## Corners and drawn A1 (issue 6)
+
+### Whole circuit at the corners
+- **Gain 12.98 dB and PSRR 40-62 dB at ff_hot (review D12) came from CH_vir's bootstrap, not from CH_fb.** Seen: the
+  virtual ground X carried 61.6 mV at 20 kHz while A1's inputs carried 1.1 mV; a one-switch bench at ff, 85 C showed
+  the bootstrapped gate falling from 2.93 to 1.90 V within 3 us of an on-phase (flat at tt, ff_cold, ss_hot); the
+  on-resistance rows read CH_in 2727 ohm and CH_vir 90.8 kohm at ff_hot. Cause: a1_bsw's lvt pfets on T, G and Q
+  (MC, MT, MQP) leaked at ff, 85 C; Q rose, MT let go and MC pulled T back to AVDD. Fix: those three as pfet_01v8
+  at L 0.35: the gate holds 3.04 V over 5 us at ff_hot; CH_in 31.4-38.0 ohm and CH_vir 162.8-177.1 ohm at ss_cold
+  and ff_hot (chop_ron); gain at ff_hot 12.147 dB in the power run made with the change.
+- **CH_fb's off switches did conduct past the rails (the review's suspicion), but that was not the gain failure.**
+  Seen in a power run at ff_hot on the first-cut cell: up to 0.12 mA in each dead time through an off nfet with its
+  gate at 0 and a terminal at -0.64 V, and on gates at ~6.3 V (review D1); the off-state charge was 0.05-0.1 % of the
+  feedback charge. Fix for both: a 20 pF cap on each 1 kohm sense line (the dead-time spikes cannot cross it; a
+  matched RC delays the square wave, it does not change its average) and a reduced-swing CH_fb drive (nfet gates 0
+  to VGH, pfet gates VGL to PVDD, VGH = PVDD - VGL = 9/11 PVDD): CH_fb's largest gate drive 4.16-4.96 V.
+- **A1's chopped CMRR missed the budget's 84 dB** (81.3 dB at ss_cold, 4 of 10 samples under; benches/a1_cmrr.sp).
+  Cause: the NMOS sinks sit outside A1's choppers, and the CMFB moves their gates to carry C1's common-mode
+  current, so their mismatch turned common mode into an in-band differential current. Fix: a fourth chopper
+  swapping the sinks between the outputs (four lvt nfets): 102.0-112.8 dB over five corners and two samples.
+- **The duty-proof carrier (40 pF in series with each R_t, review D13) cost the whole circuit its PSRR.** It held
+  gain and efficiency within 0.04 dB and 0.02 % at 48 and 52 % CLK duty, but PSRR at tt fell to 57.4 dB with the
+  40 and 60 kHz bins at 88 and 67 uV (a psrr run of the committed tree with only carrier.spice changed; with only
+  the feedback-chopper changes the same run read 85.6 dB). The coupling caps' mode, (R_t + R_leak) C_s ~ 35 us, is
+  the suspect; not shown. Fix: the coupling caps are out; D13 stays open (signoff/pending: clk-duty).
+- **The PSRR figure sat on a floor made by the solver (review D9).** Seen: with the ripple off, the tt records with
+  the kit's mismatch held 4.3-8.1 uV in the 20, 40 and 60 kHz bins (the figure with the ripple on: 1.2-5.1 uV), and
+  per-carrier-period averages of the output that differ from one chop period to the next by 20-190 uV, clustered
+  in the periods after each chop: ~10 ps of PWM edge placement that does not repeat. Nominal runs held 0.5-1.6 uV.
+  The same mismatch records at reltol 1e-4: 0.14-0.24 uV, a floor of 113 dB. Fix: not in CI (run time with A1
+  extracted); signoff/pending: psrr_floor.
+- **The whole-circuit decks' probes of a1_core's inner nodes broke with A1 extracted** ("RHS v(xdut.xa1.xchin.xs1.g)
+  invalid"): the extracted netlist is flat, x1/n reads x1_n. Fix: the stress and start benches use the flat names.
+
+### Stability benches
+- **The carrier's common-mode loop had 37.6-54.4 deg of margin** (a true break; 43.3 at tt, crossing at 43-55 MHz).
+  Cause: the CMFB pair's gain put the crossing past the pole at NCM. Fix: split tails with 15 kohm between their
+  sources: 65-107 deg (40 kohm gave more but a -7.8 mV CM error at ss_cold).
+- **Injecting at the VCM pin misread the degenerated carrier** (14.7 dB of DC loop gain against 1.5 dB from a true
+  break at ss_cold): with split tails the pair's common-mode gain is large, so a signal on the reference gate is no
+  series injection. Fix: a true break through the carrier OTA's CMS/CMSG pins.
+- **A1's CMFB .ac read a loop gain rising to 260 dB** once the sink chopper was in. Cause: the 1 kF / 1 MH break left
+  admittances of 1e12 S beside the gates' 1e-4 S. Fix: an ideal-source break with a 1 Mohm / 1 uF DC path and
+  followers at the sinks' drains. The first cut's "chopped carrier breaks the loops .ac" was probably the same.
+- **The loops bench's transient stopped on "timestep too small" at 0.6 us:** the bridge was enabled from t = 0 and the
+  operating point left 0.57 A in the coil. Fix: the bridge is enabled after the carrier's release.
+- **The chopper on-resistance bench jumped between 14 and 36 ohm between half-periods:** 10 uA gave 0.3 mV, under the
+  solver's tolerance on a 1 V node. Fix: 100 uA and reltol 1e-5.
+
+### Start and sequencing
+- **An output average over 1 us windows read the PWM, not a DC step:** 1 us is 2.1 carrier periods, so the +-PVDD
+  square wave leaked +-0.24-0.49 V into it. Fix: windows of two carrier periods (0.952 us), with a test.
+- **The start at ss_cold depends on RST_N's CLK phase** (first carrier period after EN averaging -1.6 V; windows of
+  154-809 mV). Likely cause: the carrier's reset is released by RST_N with no relation to CLK. Not fixed
+  (signoff/pending: seq_rst_out_avg).
+- **ff_cold's operating point still needs ngspice's transient fallback (review D10).** Tried on copies of the psrr
+  deck: an ideal bias or an ideal VCM converge; a 4x or 16x stronger VCM follower, rshunt, no hysteresis, DC logic
+  outputs, 1 Gohm leaks in a1_bsw, no O1-to-VCM reset switches do not. The fallback solution has VCM at 1.69 V:
+  while EN = 0, A1's open-loop common-mode current (over 40 uA at ff_cold) fights the 10 uA VCM follower through
+  O1's reset switches. Not fixed (signoff/pending: dc-state).
+
+### Layout
+- **MIM too close to the wiring tracks** (capm.11, capm.2b_a: 134 Magic and 32 KLayout errors). Fix: the channels
+  start 1.6 um above each MIM row.
+- **Metal4 minimum area** (met4.4a) on one-track port columns. Fix: columns run 0.5 um past their end tracks.
+- **Unequal P/N wiring load in the mirrored rows** (INP/INN 72/101 fF, XP/XN 91/107 fF). Cause: each track ran
+  from its column only to the net's last pin. Fix: every column net's track runs the whole row: 100/104 and
+  117/111 fF.
+- **The layout fell behind the schematic** when the sink chopper went into a1_ota (LVS: 19 lvt nfets against 23).
+  Fix: the four switches drawn, mirrored, in the OTA's row.
+- **Magic refused a cell "on an exact copy of itself"** after a device was generated, deleted and generated again.
+  Fix: gencell_makecell once, then getcell.
+- **The layout fault's build read as "no catch":** the Makefile's error grep matched Magic's harmless "writing
+  out-of-date timestamp". Fix: match only lines starting `Error` or `Can't`, and check that the GDS exists.

@@ -13,21 +13,21 @@ the test or run that shows it handled at this stage, and what is still to come. 
 
 | # | finding | handled by | shown by | status |
 |---|---|---|---|---|
-| R1 | 1.8 V transmission gates dead near mid-rail | CH_in and CH_vir are bootstrapped NMOS switches (cells/a1_bsw.spice, constant Vgs = AVDD); A1's internal choppers lvt | benches/blk/a1_ron.sp, sweep 0.3-1.6 V (`make blocks`): CH_in 27.9-32.9 ohm over the whole sweep, 32.0 ohm max over 0.45-1.35 V; CH_vir 140.9-184.5 ohm, 179.7 max over 0.9-1.5 V; A1's folding-node chopper 200.7 ohm max; A1's gate chopper 1.89 kohm max (it carries no DC current). benches/blk/fbc_ron.sp (run by hand at commit 735f553, tt): the CH_fb path (the 1 kohm sense resistors + the g5v0d10v5 gate) 1171-1251 ohm over 0 to PVDD, the same for all four gates (no mismatch at tt: the mismatch of this path is a later issue's, with the error budget) | tt only; the sweep at every corner (ss_cold, AVDD 1.7 V first) is the next issue's |
-| R2 | a comparator with two summed pairs saturates | one lvt pair behind passive res_high_po sums (cells/comparator.spice) | benches/blk/comparator_duty.sp (`make blocks`): duty against DC differential input to +-95 % of the real carrier's peak, largest error 0.0047 (duty 0.029 at -0.95, 0.978 at +0.95) | tt; ss_cold and ff_cold next |
+| R1 | 1.8 V transmission gates dead near mid-rail | CH_in and CH_vir are bootstrapped NMOS switches (cells/a1_bsw.spice, constant Vgs = AVDD); A1's internal choppers lvt | benches/blk/a1_ron.sp, sweep 0.3-1.6 V (`make blocks`): CH_in 27.9-32.9 ohm over the whole sweep, 32.0 ohm max over 0.45-1.35 V; CH_vir 140.9-184.5 ohm, 179.7 max over 0.9-1.5 V; A1's folding-node chopper 200.7 ohm max; A1's gate chopper 1.89 kohm max (it carries no DC current). benches/blk/fbc_ron.sp (run by hand at commit 735f553, tt): the CH_fb path (the 1 kohm sense resistors + the g5v0d10v5 gate) 1171-1251 ohm over 0 to PVDD, the same for all four gates (no mismatch at tt: the mismatch of this path is a later issue's, with the error budget) | tt (B); at the corners (issue 6): rows ron_chin, ron_chin_delta, ron_chvir (benches/chop_ron.sp) and ron_chfb_rails, ron_chfb_mismatch (benches/chfb_ron.sp); CH_in 19-44 ohm with a 1.8-5.1 ohm change, CH_vir 87-245 ohm, the CH_fb path 947-1381 ohm at the rails (H); CH_in 31.4-38.0 and CH_vir 162.8-177.1 ohm at ss_cold and ff_hot after a1_bsw's fix (H) |
+| R2 | a comparator with two summed pairs saturates | one lvt pair behind passive res_high_po sums (cells/comparator.spice) | benches/blk/comparator_duty.sp (`make blocks`): duty against DC differential input to +-95 % of the real carrier's peak, largest error 0.0047 (duty 0.029 at -0.95, 0.978 at +0.95) | tt (B); rows cmp_duty_err (+-95 %) and cmp_duty_err_93 (benches/cmp_duty.sp): 0.40 / 2.42 / 0.55 % at tt / ss_cold / ff_cold at +-95 %, 0.38 / 1.30 / 0.49 % within +-93 % (H); ss_cold at +-95 % unmet, listed |
 | R3 | the 0.5 W modulation depth was understated | the power bench prints pout_w and mod_depth | S2: pout_w 0.494-0.500 W with 0.85 V peak in, mod_depth 0.62 (ff_cold) to 0.76 (ss_hot); a first run at tt with 0.93 V peak in gave 0.596 W (commit ee5cded), which set the input | shown at every corner |
 | R4 | chops collide with output edges | fb_chopper delays CHOP by a replica of t_pwm before its level shifters (cells/fb_chopper.spice); project rows chop_edge_psrr and chop_edge_power (>= 5 ns) | psrr and power benches print chop_edge_min_ns (tools/measure.py chopgap); S2: 85.2-101.5 ns idle, 20.7-28.0 ns at 0.5 W | project rows in every sign-off run |
 | R5 | CH_in's on-resistance change sets distortion outside the loop | bootstrapped CH_in, 30 um (cells/a1_chin.spice) | benches/blk/a1_gain_level.sp (`make blocks`): Ron 28.6 / 30.4 / 32.1 ohm at 0.45 / 0.9 / 1.35 V, change 3.5 ohm (<= 10), input network gain error 0.0005 %, HD3 -115 dB at 0.9 V peak differential | tt; the model's fit of Ron against voltage comes with the model |
-| R6 | the PSRR budget missed a term and mis-added | terms as revised in architecture.md | the Python error budget, tested against the review's hand values | not built yet (signoff/pending: error-budget) |
+| R6 | the PSRR budget missed a term and mis-added | terms as revised in architecture.md | tools/budget.py, tests/test_budget.py (CH_vir 796 kohm/dR, CH_fb 5 ohm -> 86.9 dB, the plan's 72.4 dB linear and 80.3 dB RSS); it writes the rows dr_chfb, dr_chin and a1_cmrr (signoff/inc/budget.toml) and prints its PSRR beside each whole-circuit psrr_20k (`make budget`, run by `make test`) | built |
 | R7 | skew differing between chop directions leaks into the band | skew taken at commutation (currents), per direction; phi and phi-bar lanes built from the same cells; R_FB's RC in the replica | benches/skew.sp prints skew_ns and skew_asym_ns; project row skew_asym (<= 0.3 ns) | S2: skew_ns 0.51-0.95, skew_asym_ns 0.16-0.21 (0.26 at ss_cold with PVDD 5.6 V) |
-| R8 | the 217 Hz stretch is capped by switch mismatch | | the error budget's 217 Hz terms; the model's psrr_217 row | not built yet (signoff/pending: model, error-budget) |
+| R8 | the 217 Hz stretch is capped by switch mismatch | | `tools/budget.py terms --freq 217` prints them (test_r8_*: ~81 dB with the 20 kHz sizing, >= 100 dB per switch term at 1.1 and 0.6 ohm); the model's psrr_217 row | budget built; the model is the next issue's |
 | R9 | loop numbers were nominal only | the carrier integrates CLK through res_high_po into MIM, the loop filter's device types (cells/carrier.spice) | benches/loops.sp: pm_mod_deg with K and t_pwm measured in the same run; S2: 63.5-67.8 deg, unity gain 359-423 kHz, loop gain 39.2-44.5 dB at 20 kHz, K 7.7-12.4 | the budget script over the corners is not built yet (error-budget) |
 | R10 | the carrier starts wound up | carrier reset by RST_N; no slow servo; a res_high_po leak across each C_t (tau 3 us, see case 1); C1 and C2 shorted while EN = 0 | psrr bench prints tri_dmean_mv (the differential mean over the carrier period ending at 25 us); project row carrier_mean (<= 1 mV, with the psrr runs' mismatch). The ripple-off floor: the psrr deck with no ripple gave a 6.9 uV output tone, i.e. 83 dB against 0.1 V (hand run of benches/psrr.sp with the ripple amplitude set to 0, tt, commit ee5cded, before the 1 ns step limit and the chop clock's fix; that run's chop regularity was not checked, so this floor is not a clean one and its rerun is to come) | carrier_mean missed: 21.4-32.3 mV with mismatch (S2; listed in signoff/pending); the floor's clean rerun is to come |
 | R11 | the DIV20 record was not coherent | tools/measure.py refuses windows that are not whole periods of tone, chop and carrier; the DIV20 bench uses 200 us | tests/test_measure.py: test_incoherent_window_is_refused, test_div20_chop_needs_200us; `make psrr-div20` (benches/psrr_div20.sp) | transistor record at tt in README.md; the model's records come with the model |
-| R12 | supply sequencing and EN release were unsafe | PVDD-domain UVLO in hbridge and fb_chopper (cells/hv_uvlo.spice); shifters' latches reset low; C1 reset differentially and C2 shorted while EN = 0; EN rises on a carrier peak (rtl/chop_clock.sv) | every whole-circuit bench starts with RST_N low and EN low and releases them; tests/rtl/tb_chop_clock.sv checks EN rises on a rising CLK edge | the start-up benches (PVDD ramp with AVDD at 0, AVDD dropout) and their rows are the next issue's |
-| R13 | g5v0d10v5 gate stress | CH_fb sense-line resistors limit the junction current in the dead time | | open: CH_fb's gates swing 0/PVDD, so an on gate sees up to PVDD + 0.9 V in the dead time; the stress row is the next issue's |
+| R12 | supply sequencing and EN release were unsafe | PVDD-domain UVLO in hbridge and fb_chopper (cells/hv_uvlo.spice); shifters' latches reset low; C1 reset differentially and C2 shorted while EN = 0; EN rises on a carrier peak (rtl/chop_clock.sv) | every whole-circuit bench starts with RST_N low and EN low and releases them; tests/rtl/tb_chop_clock.sv checks EN rises on a rising CLK edge | benches/seq_pvdd.sp, seq_avdd.sp, seq_rst.sp with rows on the output's average over two-carrier-period windows and the peak PVDD current (H: PVDD ramp 0 mV and 4.9-15.8 mA; AVDD dropout 61.4 mV and 682 mA at tt; RST_N phases at ss_cold 154-809 mV, unmet and listed) |
+| R13 | g5v0d10v5 gate stress | CH_fb sense-line resistors limit the junction current in the dead time | | the stress rows of benches/power.sp and idle.sp (review D1 in the table below): CH_fb 4.16-4.96 V; the bridge's devices 5.745 V at ff_hot and the bootstrapped switches' 1.8 V devices 2.34-2.41 V are unmet and listed |
 | R14 | the CI time did not add up | PSRR at 2 seeds a corner; idle 35 us; DIV20 a make target; psrr bench rows all on the same two samples | docs/runtime.md: one psrr run timed at tt and at ff_cold on one core; `minutes` set from them; CI's total recorded there | recorded |
-| R15 | inputs at VCM fall below an NMOS pair's range at ss_cold | lvt NMOS pairs in A2 and the comparator | an input common-mode sweep of A2 and the comparator at ss_cold | not built yet (next issue) |
+| R15 | inputs at VCM fall below an NMOS pair's range at ss_cold | lvt NMOS pairs in A2 and the comparator | an input common-mode sweep of A2 and the comparator at ss_cold | rows a2_icm_margin and cmp_icm_margin (benches/icm.sp) at ss_cold: A2 0.06 V of margin, the comparator 0.15 V (H) |
 
 ## The second review (issue 4)
 
@@ -37,3 +37,26 @@ the test or run that shows it handled at this stage, and what is still to come. 
 | 2 | no corner runs the level shifters at low AVDD with high PVDD | project rows | ls_flip_lowavdd_highpvdd (benches/lsflip.sp: missed output edges of every AVDD-to-PVDD shifter of hbridge and fb_chopper) and skew_lowavdd_highpvdd (benches/skew.sp), both at ss_cold (slow, -40 C, AVDD 1.7 V) with PVDD 5.6 V (5.5 V plus ripple); ls_flip at every corner |
 | 3 | the 217 Hz PSRR row runs without mismatch | not built yet | the model; signoff/pending (under the key `model`) says its bench must draw fixed-seed mismatch for the model's parameters itself and report the worst draw, since the locked row has no samples |
 | 4 | the same seed gives model and circuit different mismatch | not built yet | the model; signoff/pending (model) says its mismatch parameters come from decks that instantiate the complete jurlo.spice in the psrr bench's order, with a named device checked to draw identical values in both |
+
+## The design review of the first cut (issue 6, cases D1-D13)
+
+Runs named here: **S3**, `.ci/run` on a clean clone of commit 459c74d (five corners, two mismatch samples for the
+psrr bench and the skew and block-mismatch rows, A1 extracted; README.md's table has its figures); **H**, single
+benches by `signoff sim signoff/jurlo.toml BENCH --corner C` on 2026-12-22 on the working tree of this issue (the
+commit named where it matters); **A1**, `signoff run signoff/a1.toml` at commit a57ab5e (SIGNOFF PASS).
+
+| case | finding | handled by | shown by | status |
+|---|---|---|---|---|
+| D1 | CH_fb gates past their rating | fb_chopper: 20 pF on each 1 kohm sense line (the dead-time spikes cannot cross it) and a reduced-swing CH_fb drive, nfet gates 0 to VGH and pfet gates VGL to PVDD with VGH = PVDD - VGL = 9/11 PVDD | rows stress_chfb_vgs_power and stress_chfb_vgs_idle (benches/power.sp, idle.sp: the largest forward gate drive of CH_fb's eight switches over the run; limit 5.6 V = the kit's 5.5 V plus the specified ripple); H: 4.16-4.96 V (was ~6.3 V); S3 at every corner | fixed for CH_fb; the stress rows of the bridge's own devices at ff_hot (5.745 V) and of the 1.8 V devices inside the bootstrapped switches (2.34-2.41 V) are unmet and listed |
+| D2 | A1's CMFB loop broken at the wrong point, one phase | benches/loops.sp: a replica of the sink gates on the return side, both SC phases, the lower margin reported | pm_a1_cmfb (locked), pm_a1_cmfb_p1/_p2; H: 86.2-94.3 deg over five corners | met |
+| D3 | other feedback amplifiers show no margin | benches/loops_cm.sp (new); the carrier's CMFB pair degenerated (its margin was 37.6-54.4 deg on a true break) | pm_a2_cm 83.6-95.6, pm_carrier_dm 80.5-85.2, pm_carrier_cm 65.2-106.7, pm_vcm_buf 90.1-90.7 deg, bias_loop largest loop gain -4.2 to -5.0 dB (H, five corners) | met; A2's and the VCM follower's loops are read by injection at the pair's reference gate (shared tail, where that method agreed with a true break within 1.4 deg on the carrier), not by a cut wire |
+| D4 | the PWM loop's margin from a linear stand-in only | benches/loopgain.sp: the whole circuit at 0.5 W with a series differential tone in the feedback path at 290, 410 and 570 kHz, read by measure.py loopgain (whole-period DFT); the stand-in kept | rows pm_mod_tran and mod_fu_tran beside mod_fu_standin; H (A1's schematic): 59.8 deg / 377.6 kHz at tt against the stand-in's 66.6 deg / 394 kHz, 56.7 deg / 397.0 kHz at ff_cold against 63.2 deg / 425 kHz; the loop gains differ by less than 1 dB at 410 kHz | met; the rows run as `make loopgain` (signoff/long/), not in CI (signoff/pending: loopgain-ci); the ff_cold run's operating point came from the transient fallback (D10) |
+| D5 | the skew bench leaves out CHOPLV's load | benches/skew.sp: CHOPLV loaded with a1_core's gating gates, CH_vir through them, CH_in, copies of A1's input, output and sink chopper switches and 75 fF of route | skew_samples and skew_asym_samples (2 samples, five corners); H: skew 0.12-0.241 ns, skew_asym 0.014-0.133 ns; S3 | met |
+| D6 | the first chop may find CH_in under-bootstrapped; a comment contradicts the RTL | benches/seq_rst.sp prints the crossed switches' gate drive at the first chop against the second; a1_core's comment corrected (its CHOP is CHOPLV, which follows CHOP's rise by 13.5-18.5 ns) | row chin_boot_first; H: 0.955 of the second chop's drive at ss_cold at four RST_N phases (1.532 against 1.604 V), 0.950 at tt | met |
+| D7 | A1's gain in place is 42 dB | figures (benches/loops.sp, H, five corners) | loop gain 95.6-98.6 dB at 217 Hz, 82.2-84.5 dB at 1 kHz (plan >= 75), 39.2-44.6 dB at 20 kHz (gain error < 0.1 dB); the virtual-ground residue at 20 kHz and 0.5 W 1.24 mV at tt, 1.68 mV at ff_cold (-57 and -54 dB under the input); docs/design.md | limits no row: not changed |
+| D8 | carrier_mean unmet | stays listed | docs/design.md: what the mean costs in modulation range | unmet, listed |
+| D9 | the PSRR figure sits on its record's floor | measure.py prints floor_db (the 40 and 60 kHz bins) beside psrr_db in every psrr run; row psrr_floor (>= 89 dB); cause found by ripple-off runs | H: ripple-off tt records with mismatch 4.3-8.1 uV in the 20-60 kHz bins at ngspice's default reltol, 0.14-0.24 uV at reltol 1e-4 (113 dB); the floor is the solver's PWM edge placement after each chop | cause shown; floor >= 89 dB not met in CI (listed: psrr_floor), so every psrr figure of S3 within 10 dB of its floor is a bound |
+| D10 | operating points only by the transient fallback | the cause traced (A1's open-loop common-mode current against the VCM follower through O1's reset switches while EN = 0) | docs/failures.md | open, listed (dc-state) |
+| D11 | ideal clock and control drive, few wire loads | every whole-circuit deck drives CLK, RST_N and DIV20 through 200 ohm with 0.5 ns edges (and a clkduty parameter); jurlo.spice loads CLK, EN, CHOP, CHOPLV/B, PWM/B and each bridge output (1 pF to its pad); hbridge its power-gate buses; a1_core's own nets from its extraction | the benches; S3 | done |
+| D12 | gain and PSRR fail at ff_hot | cause: CH_vir's bootstrap drooping at ff, 85 C (a1_bsw's lvt pfets leaked); those pfets standard-threshold; CH_fb kept inside the rails (D1) | chop_ron at ff_hot: CH_in 31.4-38.0, CH_vir 162.8-177.1 ohm (were 2727 ohm and 90.8 kohm); gain at ff_hot 12.147 dB (H); S3 | gain fixed; PSRR at ff_hot still fails (53.5/49.9 dB in H, on a floor of 57.2/54.1 dB), listed |
+| D13 | the carrier follows CLK's duty | a coupling-cap carrier was built and removed it, but cost the whole circuit's PSRR (57.4 dB at tt), so it is not kept | rows gain_20k_clkduty and efficiency_clkduty (48 and 52 %, tt and ss_hot): with the coupling caps 12.169/12.170 dB and 86.86/86.85 % at tt, 12.208/12.211 dB and 84.55/84.54 % at ss_hot (H); S3 has the figures of the carrier as it stands | open, listed (clk-duty); the CLK pin accepts 50 +- 0.1 % |
