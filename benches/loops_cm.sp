@@ -7,8 +7,9 @@
 *     pair's own common-mode gain, some 40 dB down). The loop stays as the cell has it: no wire is cut.
 *   pm_carrier_dm_deg: the carrier OTA's differential loop (carrier_net around carrier_ota), broken at the OTA's
 *     gates with a 1 GH choke (DC closed) and driven through 1 F; the network side keeps the pair's gate
-*     capacitance (a replica pair, ~19 fF a side). The clock drives are held still (CLK = 0) by ideal sources:
-*     their ~1.5 kohm is 1.5 % of R_t. TRIP, TRIN carry the comparator's sums (O2 at VCM).
+*     capacitance (a replica pair, ~19 fF a side). The clock drives are held at their mean, VCM (a 50 % CLK),
+*     by ideal sources (at a rail, R_t's DC current would rail the integrator against R_leak); their ~1.5 kohm
+*     is 1.5 % of R_t. TRIP, TRIN carry the comparator's sums (O2 at VCM).
 *   pm_carrier_cm_deg: the carrier OTA's common-mode loop, broken between its sense node and its CMFB pair's
 *     gate (two pins of carrier_ota), with the gate's load on the return side (a replica), as for the DM loop.
 *   pm_vcm_buf_deg: the bias cell's VCM follower (lvt pair, mirror load, 2 pF hold cap) into its in-circuit load
@@ -37,8 +38,8 @@ XA_CMP a_o2p a_o2n VCMX VCMX a_pwm a_pwmb a_ibc AVDD 0 comparator
 *** 2. the carrier OTA's differential loop, broken at its gates
 IIBB AVDD b_ib 10u
 IIBBC AVDD b_ibc 10u
-VB_DP b_dp 0 0
-VB_DN b_dn 0 {vdd}
+VB_DP b_dp 0 {vdd/2}
+VB_DN b_dn 0 {vdd/2}
 VB_RSTB b_rstb 0 0
 XB_NET b_dp b_dn b_vgpn b_vgnn b_trip b_trin b_rstb 0 carrier_net
 XB_OTA b_vgpg b_vgng b_trip b_trin b_ib VCMX b_cms b_cms AVDD 0 carrier_ota
@@ -60,8 +61,8 @@ XB_CMP VCMX VCMX b_trip b_trin b_pwm b_pwmb b_ibc AVDD 0 comparator
 *** 3. the carrier OTA's common-mode loop, broken between its CM sense (CMS) and its CMFB pair's gate (CMSG)
 IIBC AVDD c_ib 10u
 IIBCC AVDD c_ibc 10u
-VC_DP c_dp 0 0
-VC_DN c_dn 0 {vdd}
+VC_DP c_dp 0 {vdd/2}
+VC_DN c_dn 0 {vdd/2}
 VC_RSTB c_rstb 0 0
 XC_NET c_dp c_dn c_vgp c_vgn c_trip c_trin c_rstb 0 carrier_net
 XC_OTA c_vgp c_vgn c_trip c_trin c_ib VCMX c_cms c_cmsg AVDD 0 carrier_ota
@@ -74,14 +75,12 @@ XC_G c_rd c_cms c_rs 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.1
 EC_D c_rd 0 xc_ota.ncd 0 1
 EC_S c_rs 0 xc_ota.tc1 0 1
 XC_CMP VCMX VCMX c_trip c_trin c_pwm c_pwmb c_ibc AVDD 0 comparator
-* the whole carrier cell beside it (which also brings carrier_net and carrier_ota into the deck): its output
-* CM error at the operating point (CLK = 0), what the CM loop's gain holds
+* the whole carrier cell beside it, which brings carrier_net and carrier_ota into the deck (signoff supplies a cell
+* that the deck instantiates); held in reset, nothing of it is measured
 IIBZ AVDD z_ib 10u
-IIBZC AVDD z_ibc 10u
 VZ_CLK z_clk 0 0
-VZ_RST z_rstn 0 {vdd}
+VZ_RST z_rstn 0 0
 XZ_TRI z_clk z_rstn z_trip z_trin VCMX z_ib AVDD 0 carrier
-XZ_CMP VCMX VCMX z_trip z_trin z_pwm z_pwmb z_ibc AVDD 0 comparator
 
 *** 4. the VCM follower of the bias cell, into its in-circuit load
 ID_INJ 0 xd_b.vdiv DC 0 AC 1u
@@ -108,8 +107,6 @@ op
 * the bias cell must be running (not at its zero-current state): its output current into the diode load
 let ibias_ua = i(ve_m)*1e6
 echo "bias_out_ua = $&ibias_ua"
-let zcm = ((v(z_trip)+v(z_trin))/2 - v(vcmx))*1000
-echo "carrier_cm_err_mv = $&zcm"
 ac dec 40 10 1g
 * 1. A2's CM loop
 let ta = v(xa.xota.cms)/(v(a_vcm) - v(xa.xota.cms))
