@@ -47,53 +47,64 @@ Pins: `jurlo INP INN CLK RST_N DIV20 OUTP OUTN AVDD AGND PVDD PGND`. CLK is 2.1 
 
 Every figure below comes from one run, named in the last column:
 
-- **S2**: `signoff run signoff/jurlo.toml` on a clean clone of commit c49ca7e, 2026-12-21: all four corners (tt;
-  ss_cold: ss, 1.7 V, 4.5 V, -40 C, res and cap high; ss_hot: the same at 85 C; ff_cold: ff, 1.9 V, 5.5 V, -40 C,
-  low), two fixed-seed mismatch samples a corner for the PSRR bench; transistors everywhere, A1 still schematic.
-  CI's run of commit ae5261e (the same circuits and benches; `.ci/run` on a clean clone, empty HOME) repeated
-  every figure of it.
-- **B**: `make blocks` at tt (block benches), commit ee5cded, 2026-12-21.
+- **S3**: the second cut, 2026-12-22, A1 extracted in every whole-circuit bench, five corners (tt; ss_cold: ss,
+  1.7 V, 4.5 V, -40 C, res and cap high; ss_hot: the same at 85 C; ff_cold: ff, 1.9 V, 5.5 V, -40 C, low; ff_hot:
+  the same at 85 C), two fixed-seed mismatch samples a corner where a row has them. The psrr runs at tt, ss_cold,
+  ss_hot and ff_cold come from `.ci/run` on a clean clone of commit 459c74d (stopped after them for time,
+  docs/runtime.md); psrr at ff_hot, power, idle, the sequencing benches and every short bench from
+  `signoff sim signoff/jurlo.toml BENCH` at commit 3450427 (the same circuits; `.option klu` in the whole-circuit
+  decks). **A1**: `signoff run signoff/a1.toml` at commit a57ab5e: SIGNOFF PASS.
+- **S2**: the first cut's `signoff run` (commit c49ca7e, four corners, A1 schematic), for the plots below.
+
+Every PSRR figure but two (ss_cold and ss_hot sample 2, 11 and 13 dB above their floors) sits within 10 dB of its
+record's floor (the 40 and 60 kHz bins, printed as floor_db): those bound the PSRR rather than measure it (review
+D9; the floor is the solver's, and its fix does not fit CI yet: docs/design.md).
 
 The specification's rows (signoff/jurlo.limits.toml):
 
 | row | limit | figure | worst where | run | status |
 |---|---|---|---|---|---|
-| PSRR at 20 kHz, 200 mVpp on PVDD | >= 70 dB | 76.4 to 91.5 dB (8 runs) | 76.4 dB, ss_cold sample 2 | S2 | met |
-| PSRR at 20 kHz, stretch | >= 79 dB | 76.4 to 91.5 dB | ss_cold sample 2 (76.4), ss_hot sample 1 (76.7) | S2 | missed (stretch) |
-| PSRR at 20 kHz, tt, mean of the two seeds | (model agreement) | 88.9 dB | | S2 | measured; the model side is not built |
-| gain at 20 kHz | 12.0 +- 0.5 dB | 12.087 to 12.139 dB | 12.139 dB, ss_hot | S2 | met |
-| efficiency at 0.5 W, both supplies | >= 75 % | 84.8 to 89.2 % (pout 0.494 to 0.500 W) | 84.8 %, ss_hot | S2 | met |
-| skew, feedback against virtual-ground chopper | <= 2 ns | 0.51 to 0.95 ns | 0.95 ns, ss_hot | S2 | met |
-| idle power, both supplies | <= 26 mW | 6.66 mW (PVDD 5.27, AVDD 1.39) | tt | S2 | met |
-| phase margin, A1's common-mode loop | >= 45 deg | 82.2 to 85.4 deg | ff_cold | S2 | met |
-| phase margin, A2 in place | >= 45 deg | 93.7 to 102.3 deg | ff_cold | S2 | met |
-| phase margin, PWM loop | >= 45 deg | 63.5 to 67.8 deg (unity gain 359 to 423 kHz) | ff_cold | S2 | met |
-| bias start-up after 1 us and 1 ms ramps | <= 5 % | 0.045 to 0.111 % | tt | S2 | met |
+| PSRR at 20 kHz, 200 mVpp on PVDD | >= 70 dB | tt 79.8 / 79.8, ss_cold 75.3 / 94.6, ss_hot 85.4 / 101.2, ff_cold 82.9 / 88.9, ff_hot 83.0 / 86.8 dB (samples 1 / 2); floors 85.6 / 74.9, 75.4 / 83.3, 80.1 / 88.0, 91.0 / 92.9, 86.3 / 90.1 dB | 75.3 dB, ss_cold sample 1 | S3 | met (bounds: see above) |
+| PSRR at 20 kHz, stretch | >= 79 dB | as above | ss_cold sample 1 (75.3) | S3 | missed (stretch), on its floor |
+| gain at 20 kHz | 12.0 +- 0.5 dB | tt 12.168, ss_hot 12.207, ff_cold 12.125, ff_hot 12.145 dB (ss_cold: see below) | 12.207 dB, ss_hot | S3 | met |
+| efficiency at 0.5 W, both supplies | >= 75 % | tt 86.9, ss_hot 84.6, ff_cold 88.8, ff_hot 86.2 % (pout 0.499 to 0.508 W) | 84.6 %, ss_hot | S3 | met |
+| skew, feedback against virtual-ground chopper | <= 2 ns | 0.234 to 0.366 ns (with mismatch 0.213 to 0.381) | ss_cold (ss_hot) | S3 | met |
+| idle power, both supplies | <= 26 mW | 8.82 mW | tt | S3 | met |
+| phase margin, A1's common-mode loop (both SC phases, load on the return side) | >= 45 deg | 86.2 to 90.0 deg | ff_cold | S3 | met |
+| phase margin, A2 in place | >= 45 deg | 89.5 to 102.3 deg | ff_hot | S3 | met |
+| phase margin, PWM loop (stand-in) | >= 45 deg | 63.1 to 70.7 deg (unity gain 349.7 to 418.7 kHz) | ff_hot | S3 | met |
+| bias start-up after 1 us and 1 ms ramps | <= 5 % | 0.045 to 0.111 % | tt | S3 | met |
 | THD+N at 1 kHz; PSRR at 217 Hz; model against transistors | | | | | not built (the model) |
 | logic bench, reset test, flow | | | | | not built |
 
+![A1's core as drawn](docs/plots/a1_layout.png)
+
+Plots of the first cut (run S2; `make plots` redraws them from the last `signoff run`):
 ![PSRR per corner and seed](docs/plots/psrr_corners.png)
 ![0.5 W at tt](docs/plots/power_tt.png)
 
-Plots: tools/plots.py from run S2's records (`make plots` redraws them from the last `signoff run`).
-
-The project's rows for the design review's findings (docs/review.md):
+The project's rows for the design reviews' findings (docs/review.md has every case; signoff/inc/ has the rows):
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| skew asymmetry of the two chop directions (R7) | <= 0.3 ns | 0.16 to 0.21 ns (0.26 at ss_cold with PVDD 5.6 V) | S2 | met |
-| least time from a chop to an output edge, idle / 0.5 W (R4) | >= 5 ns | 85.2 to 101.5 ns / 20.7 to 28.0 ns | S2 | met |
-| chop half-periods off 10.5 CLK periods, psrr and power runs | 0 | 0 | S2 | met |
-| carrier's differential mean at 25 us, with mismatch (R10, second review case 1) | <= 1 mV | 21.4 to 32.3 mV | S2 | missed, pending |
-| level-shifter edges missed, every corner and at ss_cold with PVDD 5.6 V (second review case 2) | 0 | 0 | S2 | met |
-| skew at ss_cold with PVDD 5.6 V (second review case 2) | <= 2 ns | 1.09 ns | S2 | met |
-
-Recorded without a limit: modulation depth at 0.5 W 0.62 (ff_cold) to 0.76 (ss_hot); carrier peak 0.36 (ss_hot) to
-0.71 V (ff_cold), modulator gain 7.7 to 12.4, comparator-to-bridge delay 5.8 to 13.0 ns, loop gain at 20 kHz 39.2
-to 44.5 dB (S2, loops bench). Block figures at tt (B): A1 74 dB open loop, 92 MHz, 348 uA; A2 64 dB, 16 MHz,
-227 uA; CH_in 28.6 to 32.1 ohm over 0.45 to 1.35 V; comparator delay 3.9 to 5.3 ns, hysteresis 7.1 mV; carrier
-0.502 V peak. PSRR with DIV20 = 1 over 200 us at tt: 66.2 dB (`make psrr-div20`, commit 4814eff, before the carrier
-was chopped).
+| A1 alone, gain at 20 kHz, extracted (signoff/a1.toml) | 11.3 to 12.1 dB | 11.44 to 11.79 dB | A1 | met |
+| error budget: CH_fb path / CH_in mismatch after chopping, A1's chopped CMRR | <= 3.51 / 1.97 ohm, >= 83.98 dB | 0.78-1.13 / 0.035-0.123 ohm, 102.0-112.8 dB | S3 | met |
+| the psrr record's floor (D9) | >= 89 dB | 74.9 to 92.9 dB | S3 | missed, listed |
+| skew asymmetry of the two chop directions (R7) | <= 0.3 ns | 0.122 to 0.334 ns (with mismatch 0.045 to 0.287) | S3 | missed at ss_hot and ff_hot, listed |
+| device stress: CH_fb gate drive (D1) | <= 5.5 V | 4.12-4.96 V at 0.5 W, 4.16 V idle at tt | S3 | met |
+| device stress: g5v0d10v5 gate drive, all of fb_chopper and the bridge | <= 5.6 V | 4.79-5.24 V; 5.694 at ff_cold and 5.746 at ff_hot (the bridge's own devices); 5.05 V idle at tt | S3 | missed at ff_cold and ff_hot, listed |
+| device stress: 1.8 V devices of the bootstrapped switches | <= 1.95 V | 2.16-2.24 V at 0.5 W, 2.08 V idle at tt | S3 | missed, listed |
+| stability of A2's CM loop, the carrier's DM and CM loops, the VCM follower (D3) | >= 45 deg | 83.6-95.6, 80.6-85.4, 65.4-105.7, 90.1-90.7 deg | S3 | met |
+| the bias core's positive loop (D3) | largest loop gain <= -3 dB | -5.0 to -4.2 dB | S3 | met |
+| chopper on-resistance at the corners (R1) | CH_in <= 100 ohm, change <= 10; CH_vir <= 300; CH_fb path <= 1500 | 20.8-43.5 ohm, 1.8-5.0; 90.2-228.6; 947-1381 ohm | S3 | met |
+| comparator duty error at +-95 % / +-93 % of the carrier (R2) | <= 2 % | 0.39-2.44 % / 0.38-1.34 % | S3 | missed at ss_cold +-95 %, listed |
+| input common-mode margin of A2 / the comparator at ss_cold (R15) | >= 0.05 V | 0.06 / 0.15 V | S3 | met |
+| start: PVDD ramp with AVDD at 0 / AVDD dropout / RST_N at four CLK phases (R12) | output average <= 100 mV; peak PVDD current <= 50 / 1500 / 1500 mA | 0 mV, 4.9-19.6 mA / 38.5-179.8 mV, 659-694 mA / 121.9-1100.8 mV, 655-697 mA (ss_cold) | S3 | PVDD ramp met; dropout and RST_N phases missed at ss_cold, listed |
+| CH_in's bootstrap at the first chop, ss_cold (D6) | >= 0.9 of the second chop's | 0.837 | S3 | missed, listed |
+| carrier's differential mean at 25 us, with mismatch (R10) | <= 1 mV | 3.2 to 26.8 mV | S3 | missed, listed |
+| level-shifter edges missed, every corner and at ss_cold with PVDD 5.6 V | 0 | 0 | S3 | met |
+| least time from a chop to an output edge, idle / 0.5 W (R4) | >= 5 ns | 92.8 to 109.9 ns / 21.3 to 33.3 ns | S3 | met |
+| PWM loop measured in a whole-circuit transient at 0.5 W (D4; `make loopgain`, not CI) | >= 45 deg | 59.8 deg at tt, 56.7 at ff_cold (A1 schematic, 2026-12-22) | H (docs/review.md) | met, out of CI |
 
 ## Use
 

@@ -18,3 +18,21 @@ which stretches a run's wall time by about half (the first full run: 15-20 minut
 CI: `bash .ci/run` on a clean clone with an empty HOME (as CI runs it), 8 cores: `make test` took 1592 s (26.5 min)
 at commit 6b892ea, all of it the sign-off run but for 2 s of pytest; 1130 s (18.8 min) at commit ae5261e with the
 machine otherwise idle. Both runs ended SIGNOFF OPEN (every failure on signoff/pending), exit 0.
+
+## Second cut (issue 6): five corners, A1 extracted
+
+- A psrr run (75 us) with A1 extracted took 35.0 minutes of CPU at tt against 21.3 on A1's schematic (the same
+  files, run by hand on the shared machine, 2026-12-22); the first cut's 11-12 minutes grew with the second cut's
+  cells (fb_chopper's sense RC and divider, the sink chopper, the bootstrap fix) and again with the extraction.
+- `.ci/run` on a clean clone of commit 459c74d (8 cores, nothing else running after its first minutes): pytest,
+  `make layout` and `signoff run signoff/a1.toml` (PASS) in about 2 minutes, then `signoff run signoff/jurlo.toml`
+  started its ten psrr runs; the eight of tt, ss_cold, ss_hot and ff_cold ran side by side and took 38-43
+  minutes of wall time each. With the power, idle, duty and sequencing runs after them the whole run was heading
+  for about 100 minutes, so it was stopped there and the CI content cut (commit 3450427): `.option klu` in the
+  whole-circuit decks (the tool notes' 18 % on the idle bench), D13's four duty runs and D4's two 125 us loop-gain
+  runs moved to make targets (`make duty`, `make loopgain`), the idle stress rows at tt only, the RST_N phase sweep
+  at ss_cold only. What is left: 10 psrr, 5 power, 1 idle, 12 short sequencing runs and the block benches.
+- The rest of the second cut's figures came from `signoff sim` runs of the cut configuration at commit 3450427
+  (README.md, run S3). CI's own time for the cut configuration is recorded by the CI run that lands it.
+- Options if CI grows again: the psrr bench at reltol 1e-4 (the floor's fix, docs/design.md) roughly doubles the ten
+  psrr runs and does not fit; the long records belong to the model (the next issue).
