@@ -66,8 +66,8 @@ The specification's rows (signoff/jurlo.limits.toml):
 |---|---|---|---|---|---|
 | PSRR at 20 kHz, 200 mVpp on PVDD | >= 70 dB | tt 79.8 / 79.8, ss_cold 75.3 / 94.6, ss_hot 85.4 / 101.2, ff_cold 82.9 / 88.9, ff_hot 83.0 / 86.8 dB (samples 1 / 2); floors 85.6 / 74.9, 75.4 / 83.3, 80.1 / 88.0, 91.0 / 92.9, 86.3 / 90.1 dB | 75.3 dB, ss_cold sample 1 | S3 | met (bounds: see above) |
 | PSRR at 20 kHz, stretch | >= 79 dB | as above | ss_cold sample 1 (75.3) | S3 | missed (stretch), on its floor |
-| gain at 20 kHz | 12.0 +- 0.5 dB | tt 12.168, ss_hot 12.207, ff_cold 12.125, ff_hot 12.145 dB (ss_cold: see below) | 12.207 dB, ss_hot | S3 | met |
-| efficiency at 0.5 W, both supplies | >= 75 % | tt 86.9, ss_hot 84.6, ff_cold 88.8, ff_hot 86.2 % (pout 0.499 to 0.508 W) | 84.6 %, ss_hot | S3 | met |
+| gain at 20 kHz | 12.0 +- 0.5 dB | tt 12.168, ss_cold 12.185, ss_hot 12.207, ff_cold 12.125, ff_hot 12.145 dB | 12.207 dB, ss_hot | S3 | met |
+| efficiency at 0.5 W, both supplies | >= 75 % | tt 86.9, ss_cold 87.6, ss_hot 84.6, ff_cold 88.8, ff_hot 86.2 % (pout 0.499 to 0.508 W) | 84.6 %, ss_hot | S3 | met |
 | skew, feedback against virtual-ground chopper | <= 2 ns | 0.234 to 0.366 ns (with mismatch 0.213 to 0.381) | ss_cold (ss_hot) | S3 | met |
 | idle power, both supplies | <= 26 mW | 8.82 mW | tt | S3 | met |
 | phase margin, A1's common-mode loop (both SC phases, load on the return side) | >= 45 deg | 86.2 to 90.0 deg | ff_cold | S3 | met |
@@ -92,7 +92,7 @@ The project's rows for the design reviews' findings (docs/review.md has every ca
 | the psrr record's floor (D9) | >= 89 dB | 74.9 to 92.9 dB | S3 | missed, listed |
 | skew asymmetry of the two chop directions (R7) | <= 0.3 ns | 0.122 to 0.334 ns (with mismatch 0.045 to 0.287) | S3 | missed at ss_hot and ff_hot, listed |
 | device stress: CH_fb gate drive (D1) | <= 5.5 V | 4.12-4.96 V at 0.5 W, 4.16 V idle at tt | S3 | met |
-| device stress: g5v0d10v5 gate drive, all of fb_chopper and the bridge | <= 5.6 V | 4.79-5.24 V; 5.694 at ff_cold and 5.746 at ff_hot (the bridge's own devices); 5.05 V idle at tt | S3 | missed at ff_cold and ff_hot, listed |
+| device stress: g5v0d10v5 gate drive, all of fb_chopper and the bridge | <= 5.6 V | 4.73-5.24 V; 5.694 at ff_cold and 5.746 at ff_hot (the bridge's own devices); 5.05 V idle at tt | S3 | missed at ff_cold and ff_hot, listed |
 | device stress: 1.8 V devices of the bootstrapped switches | <= 1.95 V | 2.16-2.24 V at 0.5 W, 2.08 V idle at tt | S3 | missed, listed |
 | stability of A2's CM loop, the carrier's DM and CM loops, the VCM follower (D3) | >= 45 deg | 83.6-95.6, 80.6-85.4, 65.4-105.7, 90.1-90.7 deg | S3 | met |
 | the bias core's positive loop (D3) | largest loop gain <= -3 dB | -5.0 to -4.2 dB | S3 | met |

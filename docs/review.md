@@ -47,16 +47,16 @@ commit named where it matters); **A1**, `signoff run signoff/a1.toml` at commit 
 
 | case | finding | handled by | shown by | status |
 |---|---|---|---|---|
-| D1 | CH_fb gates past their rating | fb_chopper: 20 pF on each 1 kohm sense line (the dead-time spikes cannot cross it) and a reduced-swing CH_fb drive, nfet gates 0 to VGH and pfet gates VGL to PVDD with VGH = PVDD - VGL = 9/11 PVDD | rows stress_chfb_vgs_power and stress_chfb_vgs_idle (benches/power.sp, idle.sp: the largest forward gate drive of CH_fb's eight switches over the run; limit 5.6 V = the kit's 5.5 V plus the specified ripple); H: 4.16-4.96 V (was ~6.3 V); S3 at every corner | fixed for CH_fb; the stress rows of the bridge's own devices at ff_hot (5.745 V) and of the 1.8 V devices inside the bootstrapped switches (2.34-2.41 V) are unmet and listed |
+| D1 | CH_fb gates past their rating | fb_chopper: 20 pF on each 1 kohm sense line (the dead-time spikes cannot cross it) and a reduced-swing CH_fb drive, nfet gates 0 to VGH and pfet gates VGL to PVDD with VGH = PVDD - VGL = 9/11 PVDD | rows stress_chfb_vgs_power and stress_chfb_vgs_idle (benches/power.sp, idle.sp: the largest forward gate drive of CH_fb's eight switches over the run; limit 5.6 V = the kit's 5.5 V plus the specified ripple); H: 4.16-4.96 V (was ~6.3 V); S3 at every corner | fixed for CH_fb (S3: 4.12-4.96 V at 0.5 W); the bridge's own devices at ff_cold and ff_hot (5.694, 5.746 V) and the 1.8 V devices inside the bootstrapped switches (2.16-2.24 V) are unmet and listed |
 | D2 | A1's CMFB loop broken at the wrong point, one phase | benches/loops.sp: a replica of the sink gates on the return side, both SC phases, the lower margin reported | pm_a1_cmfb (locked), pm_a1_cmfb_p1/_p2; H: 86.2-94.3 deg over five corners | met |
 | D3 | other feedback amplifiers show no margin | benches/loops_cm.sp (new); the carrier's CMFB pair degenerated (its margin was 37.6-54.4 deg on a true break) | pm_a2_cm 83.6-95.6, pm_carrier_dm 80.5-85.2, pm_carrier_cm 65.2-106.7, pm_vcm_buf 90.1-90.7 deg, bias_loop largest loop gain -4.2 to -5.0 dB (H, five corners) | met; A2's and the VCM follower's loops are read by injection at the pair's reference gate (shared tail, where that method agreed with a true break within 1.4 deg on the carrier), not by a cut wire |
 | D4 | the PWM loop's margin from a linear stand-in only | benches/loopgain.sp: the whole circuit at 0.5 W with a series differential tone in the feedback path at 290, 410 and 570 kHz, read by measure.py loopgain (whole-period DFT); the stand-in kept | rows pm_mod_tran and mod_fu_tran beside mod_fu_standin; H (A1's schematic): 59.8 deg / 377.6 kHz at tt against the stand-in's 66.6 deg / 394 kHz, 56.7 deg / 397.0 kHz at ff_cold against 63.2 deg / 425 kHz; the loop gains differ by less than 1 dB at 410 kHz | met; the rows run as `make loopgain` (signoff/long/), not in CI (signoff/pending: loopgain-ci); the ff_cold run's operating point came from the transient fallback (D10) |
-| D5 | the skew bench leaves out CHOPLV's load | benches/skew.sp: CHOPLV loaded with a1_core's gating gates, CH_vir through them, CH_in, copies of A1's input, output and sink chopper switches and 75 fF of route | skew_samples and skew_asym_samples (2 samples, five corners); H: skew 0.12-0.241 ns, skew_asym 0.014-0.133 ns; S3 | met |
-| D6 | the first chop may find CH_in under-bootstrapped; a comment contradicts the RTL | benches/seq_rst.sp prints the crossed switches' gate drive at the first chop against the second; a1_core's comment corrected (its CHOP is CHOPLV, which follows CHOP's rise by 13.5-18.5 ns) | row chin_boot_first; H: 0.955 of the second chop's drive at ss_cold at four RST_N phases (1.532 against 1.604 V), 0.950 at tt | met |
+| D5 | the skew bench leaves out CHOPLV's load | benches/skew.sp: CHOPLV loaded with a1_core's gating gates, CH_vir through them, CH_in, copies of A1's input, output and sink chopper switches and 75 fF of route | skew_samples and skew_asym_samples (2 samples, five corners); S3: skew 0.213-0.381 ns, skew_asym 0.045-0.287 ns with mismatch; nominal skew_asym 0.122-0.334 ns | skew met; nominal skew_asym missed at ss_hot and ff_hot after D12's fix moved CH_vir's timing, listed |
+| D6 | the first chop may find CH_in under-bootstrapped; a comment contradicts the RTL | benches/seq_rst.sp prints the crossed switches' gate drive at the first chop against the second; a1_core's comment corrected (its CHOP is CHOPLV, which follows CHOP's rise by 13.5-18.5 ns) | row chin_boot_first; H (before D12's fix): 0.955 of the second chop's drive at ss_cold at four RST_N phases, 0.950 at tt; S3 (after it): 0.837 at ss_cold | comment corrected; the first-chop bootstrap missed after D12's fix (standard-threshold MC charges slower), listed |
 | D7 | A1's gain in place is 42 dB | figures (benches/loops.sp, H, five corners) | loop gain 95.6-98.6 dB at 217 Hz, 82.2-84.5 dB at 1 kHz (plan >= 75), 39.2-44.6 dB at 20 kHz (gain error < 0.1 dB); the virtual-ground residue at 20 kHz and 0.5 W 1.24 mV at tt, 1.68 mV at ff_cold (-57 and -54 dB under the input); docs/design.md | limits no row: not changed |
 | D8 | carrier_mean unmet | stays listed | docs/design.md: what the mean costs in modulation range | unmet, listed |
 | D9 | the PSRR figure sits on its record's floor | measure.py prints floor_db (the 40 and 60 kHz bins) beside psrr_db in every psrr run; row psrr_floor (>= 89 dB); cause found by ripple-off runs | H: ripple-off tt records with mismatch 4.3-8.1 uV in the 20-60 kHz bins at ngspice's default reltol, 0.14-0.24 uV at reltol 1e-4 (113 dB); the floor is the solver's PWM edge placement after each chop | cause shown; floor >= 89 dB not met in CI (listed: psrr_floor), so every psrr figure of S3 within 10 dB of its floor is a bound |
 | D10 | operating points only by the transient fallback | the cause traced (A1's open-loop common-mode current against the VCM follower through O1's reset switches while EN = 0) | docs/failures.md | open, listed (dc-state) |
 | D11 | ideal clock and control drive, few wire loads | every whole-circuit deck drives CLK, RST_N and DIV20 through 200 ohm with 0.5 ns edges (and a clkduty parameter); jurlo.spice loads CLK, EN, CHOP, CHOPLV/B, PWM/B and each bridge output (1 pF to its pad); hbridge its power-gate buses; a1_core's own nets from its extraction | the benches; S3 | done |
-| D12 | gain and PSRR fail at ff_hot | cause: CH_vir's bootstrap drooping at ff, 85 C (a1_bsw's lvt pfets leaked); those pfets standard-threshold; CH_fb kept inside the rails (D1) | chop_ron at ff_hot: CH_in 31.4-38.0, CH_vir 162.8-177.1 ohm (were 2727 ohm and 90.8 kohm); gain at ff_hot 12.147 dB (H); S3 | gain fixed; PSRR at ff_hot still fails (53.5/49.9 dB in H, on a floor of 57.2/54.1 dB), listed |
+| D12 | gain and PSRR fail at ff_hot | cause: CH_vir's bootstrap drooping at ff, 85 C (a1_bsw's lvt pfets leaked); those pfets standard-threshold; CH_fb kept inside the rails (D1) | chop_ron at ff_hot: CH_in 31.4-38.0, CH_vir 162.8-177.1 ohm (were 2727 ohm and 90.8 kohm); S3 at ff_hot: gain 12.145 dB, PSRR 83.0 / 86.8 dB on floors of 86.3 / 90.1 dB (53.5 / 49.9 dB in H before A1's sink chopper) | gain and PSRR met at ff_hot |
 | D13 | the carrier follows CLK's duty | a coupling-cap carrier was built and removed it, but cost the whole circuit's PSRR (57.4 dB at tt), so it is not kept | rows gain_20k_clkduty and efficiency_clkduty (48 and 52 %, tt and ss_hot): with the coupling caps 12.169/12.170 dB and 86.86/86.85 % at tt, 12.208/12.211 dB and 84.55/84.54 % at ss_hot (H); S3 has the figures of the carrier as it stands | open, listed (clk-duty); the CLK pin accepts 50 +- 0.1 % |
