@@ -66,9 +66,15 @@ Runs named here are those of docs/review.md (S3, H, A1).
   0.02-0.79 ohm (limit 1.97), A1's chopped CMRR 102.0-112.8 dB (limit 83.98). Its largest term was A1's CMRR
   (81.3 dB at ss_cold before the sink chopper: docs/failures.md), so that is where the stretch was aimed: with the
   sink chopper every block term is past 90 dB and the budget's sum sits on the skew and floor terms. S3's
-  `make budget` table prints the budget's PSRR beside each whole-circuit figure; they differ where the
-  whole-circuit figure sits on its record's floor (D9) and at ff_hot, where the whole circuit carries a chop-rate
-  square wave of +-48-50 mV whose amplitude moves with the ripple, a term the budget does not have (cause open).
+  rows, put through `tools/budget.py table` (a values file assembled from S3's run folders, since its CI run was
+  stopped: psrr from measure.py on the four corners' records, the rest from its signoff sim runs), give per
+  corner and sample a linear sum of 72.7-83.8 dB and an RSS of 74.7-88.2 dB, against whole-circuit figures of
+  75.3-101.2 dB. The largest terms are now the record's floor (74.9-92.9 dB) and the chop-skew asymmetry
+  (83.5-92.3 dB, nominal circuit); the switch and CMRR terms are all past 99 dB. Where the whole-circuit figure sits
+  on its floor (ss_cold sample 1: 75.3 dB, RSS 75.3) the two agree because both are the floor; where it reads
+  above the RSS (ss_cold and ss_hot sample 2: 94.6 and 101.2 dB) the floor and skew terms are overstated for that
+  record: the floor is the neighbouring bins' (an upper bound), and the skew term takes the nominal circuit's
+  asymmetry with its sign unknown, while the sample's own may partly cancel.
 - **The record's floor (D9)** is the solver's: ngspice's default reltol (1e-3) leaves ~10 ps of PWM edge placement
   that does not repeat from one chop period to the next, mostly in the carrier periods after each chop; with the
   kit's mismatch it fills the 20-60 kHz bins with 4-8 uV (82-88 dB against the ripple). reltol 1e-4 takes it to

@@ -40,8 +40,9 @@ the test or run that shows it handled at this stage, and what is still to come. 
 
 ## The design review of the first cut (issue 6, cases D1-D13)
 
-Runs named here: **S3**, `.ci/run` on a clean clone of commit 459c74d (five corners, two mismatch samples for the
-psrr bench and the skew and block-mismatch rows, A1 extracted; README.md's table has its figures); **H**, single
+Runs named here: **S3**, the second cut's sign-off runs (README.md's table has its figures and how they were made:
+the psrr runs of tt, ss_cold, ss_hot and ff_cold from `.ci/run` on a clean clone of commit 459c74d, the rest by
+`signoff sim` at commit 3450427; five corners, two mismatch samples where a row has them, A1 extracted); **H**, single
 benches by `signoff sim signoff/jurlo.toml BENCH --corner C` on 2026-12-22 on the working tree of this issue (the
 commit named where it matters); **A1**, `signoff run signoff/a1.toml` at commit a57ab5e (SIGNOFF PASS).
 
