@@ -53,7 +53,7 @@ commit named where it matters); **A1**, `signoff run signoff/a1.toml` at commit 
 | D3 | other feedback amplifiers show no margin | benches/loops_cm.sp (new); the carrier's CMFB pair degenerated (its margin was 37.6-54.4 deg on a true break) | pm_a2_cm 83.6-95.6, pm_carrier_dm 80.5-85.2, pm_carrier_cm 65.2-106.7, pm_vcm_buf 90.1-90.7 deg, bias_loop largest loop gain -4.2 to -5.0 dB (H, five corners) | met; A2's and the VCM follower's loops are read by injection at the pair's reference gate (shared tail, where that method agreed with a true break within 1.4 deg on the carrier), not by a cut wire |
 | D4 | the PWM loop's margin from a linear stand-in only | benches/loopgain.sp: the whole circuit at 0.5 W with a series differential tone in the feedback path at 290, 410 and 570 kHz, read by measure.py loopgain (whole-period DFT); the stand-in kept | rows pm_mod_tran and mod_fu_tran beside mod_fu_standin; H (A1's schematic): 59.8 deg / 377.6 kHz at tt against the stand-in's 66.6 deg / 394 kHz, 56.7 deg / 397.0 kHz at ff_cold against 63.2 deg / 425 kHz; the loop gains differ by less than 1 dB at 410 kHz | met; the rows run as `make loopgain` (signoff/long/), not in CI (signoff/pending: loopgain-ci); the ff_cold run's operating point came from the transient fallback (D10) |
 | D5 | the skew bench leaves out CHOPLV's load | benches/skew.sp: CHOPLV loaded with a1_core's gating gates, CH_vir through them, CH_in, copies of A1's input, output and sink chopper switches and 75 fF of route | skew_samples and skew_asym_samples (2 samples, five corners); S3: skew 0.213-0.381 ns, skew_asym 0.045-0.287 ns with mismatch; nominal skew_asym 0.122-0.334 ns | skew met; nominal skew_asym missed at ss_hot and ff_hot after D12's fix moved CH_vir's timing, listed |
-| D6 | the first chop may find CH_in under-bootstrapped; a comment contradicts the RTL | benches/seq_rst.sp prints the crossed switches' gate drive at the first chop against the second; a1_core's comment corrected (its CHOP is CHOPLV, which follows CHOP's rise by 13.5-18.5 ns) | row chin_boot_first; H (before D12's fix): 0.955 of the second chop's drive at ss_cold at four RST_N phases, 0.950 at tt; S3 (after it): 0.837 at ss_cold | comment corrected; the first-chop bootstrap missed after D12's fix (standard-threshold MC charges slower), listed |
+| D6 | the first chop may find CH_in under-bootstrapped; a comment contradicts the RTL | benches/seq_rst.sp prints the crossed switches' gate drive at the first chop against the second; a1_core's comment corrected (its CHOP is CHOPLV, which follows CHOP's rise by 13.5-18.5 ns) | row chin_boot_first; H (before D12's fix): 0.955 of the second chop's drive at ss_cold at four RST_N phases, 0.950 at tt; S3 (after it): 0.837 at ss_cold | comment corrected; the first-chop bootstrap missed after D12's fix (likely the standard-threshold MC recharging slower; not shown), listed |
 | D7 | A1's gain in place is 42 dB | figures (benches/loops.sp, H, five corners) | loop gain 95.6-98.6 dB at 217 Hz, 82.2-84.5 dB at 1 kHz (plan >= 75), 39.2-44.6 dB at 20 kHz (gain error < 0.1 dB); the virtual-ground residue at 20 kHz and 0.5 W 1.24 mV at tt, 1.68 mV at ff_cold (-57 and -54 dB under the input); docs/design.md | limits no row: not changed |
 | D8 | carrier_mean unmet | stays listed | docs/design.md: what the mean costs in modulation range | unmet, listed |
 | D9 | the PSRR figure sits on its record's floor | measure.py prints floor_db (the 40 and 60 kHz bins) beside psrr_db in every psrr run; row psrr_floor (>= 89 dB); cause found by ripple-off runs | H: ripple-off tt records with mismatch 4.3-8.1 uV in the 20-60 kHz bins at ngspice's default reltol, 0.14-0.24 uV at reltol 1e-4 (113 dB); the floor is the solver's PWM edge placement after each chop | cause shown; floor >= 89 dB not met in CI (listed: psrr_floor), so every psrr figure of S3 within 10 dB of its floor is a bound |
