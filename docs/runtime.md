@@ -36,3 +36,7 @@ machine otherwise idle. Both runs ended SIGNOFF OPEN (every failure on signoff/p
   (README.md, run S3). CI's own time for the cut configuration is recorded by the CI run that lands it.
 - Options if CI grows again: the psrr bench at reltol 1e-4 (the floor's fix, docs/design.md) roughly doubles the ten
   psrr runs and does not fit; the long records belong to the model (the next issue).
+- The psrr runs of tt, ss_cold, ss_hot and ff_cold again with KLU (the configuration CI runs), by
+  `signoff sim signoff/jurlo.toml psrr --corner tt,ss_cold,ss_hot,ff_cold -j 8` at commit ad06f30 with nothing else
+  running: about 35 minutes of wall time for the eight side by side; PSRR 78.5-110.9 dB (S3 without KLU: 75.3-101.2;
+  the figures sit on the solver's floor, so the solver's options move them by several dB).
