@@ -60,6 +60,9 @@ Every PSRR figure but two (ss_cold and ss_hot sample 2, 11 and 13 dB above their
 record's floor (the 40 and 60 kHz bins, printed as floor_db): those bound the PSRR rather than measure it (review
 D9; the floor is the solver's, and its fix does not fit CI yet: docs/design.md).
 
+At ff_cold the power run and the psrr run of sample 2 reached their operating point only by ngspice's transient
+fallback (review D10, open): their figures are of a circuit without a defined DC state.
+
 The specification's rows (signoff/jurlo.limits.toml):
 
 | row | limit | figure | worst where | run | status |
