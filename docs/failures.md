@@ -200,3 +200,39 @@ benches/blk/ at tt; whole-circuit runs are the sign-off benches under benches/.
   Fix: gencell_makecell once, then getcell.
 - **The layout fault's build read as "no catch":** the Makefile's error grep matched Magic's harmless "writing
   out-of-date timestamp". Fix: match only lines starting `Error` or `Can't`, and check that the GDS exists.
+
+## Third cut of issue 6 (branch wip/third-cut, commit eb1c45a; not on main, not run as a whole)
+Each fix below was run only as stated; none has been through `signoff run` with the others, so main keeps the
+second cut and signoff/pending keeps each row.
+- **D10, two undefined reset states.** A copy of the psrr deck cut to 0.3 us (all in reset), every corner: (1)
+  CHOPLV and CHOPLVB both 0 while EN = 0 (fb_chopper's UVLO holds both replica shifters low), so A1's sink chopper
+  was off; fix on the branch: phi-bar's replica lane held the other way (CHOPLVB = 1). (2) With the sinks on,
+  A1's CM control at VBNR left the sources' and sinks' difference to the 10 uA VCM follower through O1's reset
+  switches: VCM 1.16-1.70 V in reset at all five corners; fix on the branch: the CM control tied to O1 in reset
+  (sinks diode-connected), O1 off VCM: VCM 0.85-0.96 V, O1 0.76-0.82 V. Newton still fails at 9 of 10 points, and
+  at ss_cold sample 1 the transient fallback itself did not end within 30 minutes, so the branch cannot land as
+  it is. Tried without effect on Newton: nodesets of all printed nodes, itl1 1000, gmin 1e-10, rshunt 1e9/1e12,
+  abstol 1e-10, gear, sparse for KLU, the logic or the carrier as fixed levels, the bootstrapped switches' on-state
+  nodes pinned; stubbing A2 or the comparator lets it converge (cause not shown).
+- **stress_g5_vgs_power.** Cause: the bridge's gates swung the full rail; a high-side pfet carrying 0.37 A back
+  into PVDD saw 5.54 V + I Ron = 5.75 V (ff_hot). Fix on the branch: a cascode in each last driver stage and a
+  15:1 hold divider: 5.401 V at ff_hot and 5.351 V at ff_cold, efficiency 85.25 / 87.85 %, gain 12.144 / 12.126
+  dB (power, A1's schematic, a tree with the other parts at HEAD); ~0.29 mA a leg more from PVDD; tt, ss and idle
+  not run.
+- **cmp_duty_err.** Cause: at ss_cold the inverter after the mirror node tripped away from its balance point once
+  the tail went triode (+3.6 mV, the -95 % pulses lost). Fix on the branch: a third stage that copies the mirror:
+  0.854 % at ss_cold, 0.162 % tt, 0.427 % ff_cold (a copy of cmp_duty.sp with signoff's headers, not signoff sim).
+- **seq_rst_out_avg, chin_boot_first.** Cause shown on the carrier block at ss_cold: RST_N opened C_t's shorts at
+  any CLK phase, so the loop started on a carrier mean of +244/-70/-264/+76 mV. Fix on the branch: a
+  CLK-synchronised, half-slope first half period, EN three CLK periods after the carrier's start and the first CHOP
+  one period after EN: out_avg 28.0 mV and boot ratio 0.99994-1.0 at all four phases (ss_cold, A1's schematic,
+  with the D10 cells and their transient fallback). seq_avdd_out_avg got worse on it (246.4 mV ss_cold, 281.9 mV
+  tt); guess, not shown: the carrier restarts before VCM and the bias have settled.
+- **stress_lv.** A bootstrapped switch with a bottom-plate hold, a two-device cascode in the gate pull-down and a
+  filtered PHI keeps every device at 1.73-1.93 V at five corners (own block bench), but CH_vir's on-resistance
+  rose 4-14 % (259.6 ohm at ss_hot): each node charged from the gate takes bootstrap charge. Its layout is not
+  drawn. Also found: power.sp and idle.sp read a1_bsw's nodes by their extracted names, so lv_v cannot be read
+  with `--schematic`.
+- **psrr_floor, attempts 2 and 3.** reltol 3e-4: floor 97.85-99.31 dB at tt, both samples (PSRR 89.54-96.92 dB),
+  2426 s of CPU a run, about 1.15x reltol 1e-3's; method gear (nominal, no mismatch): floor 94.40 dB, PSRR 79.57 dB
+  (`signoff sim signoff/jurlo.toml psrr --corner tt` on copies of 02dfc9e). Only tt was run.
