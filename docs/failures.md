@@ -185,7 +185,8 @@ benches/blk/ at tt; whole-circuit runs are the sign-off benches under benches/.
   deck: an ideal bias or an ideal VCM converge; a 4x or 16x stronger VCM follower, rshunt, no hysteresis, DC logic
   outputs, 1 Gohm leaks in a1_bsw, no O1-to-VCM reset switches do not. The fallback solution has VCM at 1.69 V:
   while EN = 0, A1's open-loop common-mode current (over 40 uA at ff_cold) fights the 10 uA VCM follower through
-  O1's reset switches. Not fixed (signoff/pending: dc-state).
+  O1's reset switches. Not fixed (signoff/pending: dc-state; the third-cut section below finds that A1's sinks
+  were off in reset, which this cause left out).
 
 ### Layout
 - **MIM too close to the wiring tracks** (capm.11, capm.2b_a: 134 Magic and 32 KLayout errors). Fix: the channels
@@ -233,6 +234,20 @@ second cut and signoff/pending keeps each row.
   rose 4-14 % (259.6 ohm at ss_hot): each node charged from the gate takes bootstrap charge. Its layout is not
   drawn. Also found: power.sp and idle.sp read a1_bsw's nodes by their extracted names, so lv_v cannot be read
   with `--schematic`.
-- **psrr_floor, attempts 2 and 3.** reltol 3e-4: floor 97.85-99.31 dB at tt, both samples (PSRR 89.54-96.92 dB),
-  2426 s of CPU a run, about 1.15x reltol 1e-3's; method gear (nominal, no mismatch): floor 94.40 dB, PSRR 79.57 dB
-  (`signoff sim signoff/jurlo.toml psrr --corner tt` on copies of 02dfc9e). Only tt was run.
+- **psrr_floor, attempts 2 and 3.** reltol 3e-4: floor 97.85-99.31 dB at tt, both samples, 2426 s of CPU a run,
+  about 1.15x reltol 1e-3's; its psrr_db (89.54-96.92) sits 2.4-8.3 dB from that floor, so it bounds PSRR and
+  does not measure it. method gear (nominal, no mismatch): floor 94.40 dB, PSRR 79.57 dB (14.8 dB above the
+  floor). Both by `signoff sim signoff/jurlo.toml psrr --corner tt` on copies of 02dfc9e; only tt was run.
+- **A slip of the psrr attempts:** their first launch asked for `--samples 1`, which signoff refuses (0, or 2 or
+  more); the log was read only ~20 minutes later. Fix: `--samples 2` (or 0 for the nominal run).
+- **Bootstrapped switch (branch), turn-on and turn-off stress:** the bottom plate, released while the gate was
+  still charging, dipped to -0.5 V (2.2-2.3 V across MK and MQP): a hold device on it gated by NOT(N1); the AVDD
+  cascode of the gate pull-down saw 2.5 V when its bottom collapsed first: a second cascode gated by the top plate
+  and a minimum MG2; a1_core's gates overshoot PHI by ~45 mV at ff (1.945 V across the local inverter): PHI
+  through 10 kohm and an 8 fF MOS cap.
+- **Carrier release (branch), two slips on the way:** the half-slope first half period left -19 mV (the leaks pull
+  the rising differential back): a cross-connected leak pair until DN is released (-8 mV); the W 1 hold switch
+  (~30 kohm at ss_cold) dropped 34 mV of the half drive: W 8 (-7 mV).
+- **Bench slips:** a stress bench's source node `sn` clashed with `SN` (SPICE names ignore case) and swung CH_vir's
+  inputs by 0.8 V: renamed. power.sp, idle.sp and seq_rst.sp read a1_core's inner nodes by their extracted names,
+  so with `--schematic` lv_v and chin_boot_ratio cannot be measured (not fixed).

@@ -57,7 +57,7 @@ commit named where it matters); **A1**, `signoff run signoff/a1.toml` at commit 
 | D7 | A1's gain in place is 42 dB | figures (benches/loops.sp, H, five corners) | loop gain 95.6-98.6 dB at 217 Hz, 82.2-84.5 dB at 1 kHz (plan >= 75), 39.2-44.6 dB at 20 kHz (gain error < 0.1 dB); the virtual-ground residue at 20 kHz and 0.5 W 1.24 mV at tt, 1.68 mV at ff_cold (-57 and -54 dB under the input); docs/design.md | limits no row: not changed |
 | D8 | carrier_mean unmet | stays listed | docs/design.md: what the mean costs in modulation range | unmet, listed |
 | D9 | the PSRR figure sits on its record's floor | measure.py prints floor_db (the 40 and 60 kHz bins) beside psrr_db in every psrr run; row psrr_floor (>= 89 dB); cause found by ripple-off runs | H: ripple-off tt records with mismatch 4.3-8.1 uV in the 20-60 kHz bins at ngspice's default reltol, 0.14-0.24 uV at reltol 1e-4 (113 dB); the floor is the solver's PWM edge placement after each chop | cause shown; floor >= 89 dB not met in CI (listed: psrr_floor), so every psrr figure of S3 within 10 dB of its floor is a bound |
-| D10 | operating points only by the transient fallback | the cause traced (A1's open-loop common-mode current against the VCM follower through O1's reset switches while EN = 0) | docs/failures.md | open, listed (dc-state) |
+| D10 | operating points only by the transient fallback | two undefined reset states found (CHOPLVB held low with CHOPLV: A1's sinks off; A1's common-mode control dragging VCM to 1.16-1.70 V) and fixed on the branch wip/third-cut, where Newton still fails | docs/failures.md (third cut) | open, listed (dc-state); the fixes are not on main |
 | D11 | ideal clock and control drive, few wire loads | every whole-circuit deck drives CLK, RST_N and DIV20 through 200 ohm with 0.5 ns edges (and a clkduty parameter); jurlo.spice loads CLK, EN, CHOP, CHOPLV/B, PWM/B and each bridge output (1 pF to its pad); hbridge its power-gate buses; a1_core's own nets from its extraction | the benches; S3 | done |
 | D12 | gain and PSRR fail at ff_hot | cause: CH_vir's bootstrap drooping at ff, 85 C (a1_bsw's lvt pfets leaked); those pfets standard-threshold; CH_fb kept inside the rails (D1) | chop_ron at ff_hot: CH_in 31.4-38.0, CH_vir 162.8-177.1 ohm (were 2727 ohm and 90.8 kohm); S3 at ff_hot: gain 12.145 dB, PSRR 83.0 / 86.8 dB on floors of 86.3 / 90.1 dB (53.5 / 49.9 dB in H before A1's sink chopper) | gain and PSRR met at ff_hot |
 | D13 | the carrier follows CLK's duty | a coupling-cap carrier was built and removed it, but cost the whole circuit's PSRR (57.4 dB at tt), so it is not kept | rows gain_20k_clkduty and efficiency_clkduty (48 and 52 %, tt and ss_hot): with the coupling caps 12.169/12.170 dB and 86.86/86.85 % at tt, 12.208/12.211 dB and 84.55/84.54 % at ss_hot (H); S3 has the figures of the carrier as it stands | open, listed (clk-duty); the CLK pin accepts 50 +- 0.1 % |
