@@ -251,3 +251,65 @@ second cut and signoff/pending keeps each row.
 - **Bench slips:** a stress bench's source node `sn` clashed with `SN` (SPICE names ignore case) and swung CH_vir's
   inputs by 0.8 V: renamed. power.sp, idle.sp and seq_rst.sp read a1_core's inner nodes by their extracted names,
   so with `--schematic` lv_v and chin_boot_ratio cannot be measured (not fixed).
+
+## Fourth cut of issue 6
+- **Process slip: the third cut's branch was lost.** The work of the third cut sat on a local branch
+  (wip/third-cut) that was never merged; the environment was restarted between sessions and only main and
+  uncommitted changes were kept, so every cell and bench of that branch was gone. Its design notes (the section
+  above) survived because they had been committed to main. Fix: unlanded work stays in main's working tree (or is
+  committed to main), never on a side branch; this cut redid the comparator, the D10 reset states and the replica
+  lane from those notes.
+- **D10, the two undefined reset states (redone).** (1) fb_chopper's UVLO held both replica lanes' shifters low
+  while EN = 0, so CHOPLV = CHOPLVB = 0 and A1's sink chopper was off; (2) A1's CM control at VBNR with O1 tied
+  to VCM dragged VCM to 1.817 V in reset at ff_cold (bias divider 0.95 V). Fix: the replica lanes have their own
+  UVLO on AVDD alone (they follow phi = 0, phi-bar = 1 while EN = 0); a1_cmfb ties VCTRL to O1 in reset (sinks
+  diode-connected on O1's CM) and a1_core's four O1-to-VCM switches are gone (layout/a1_core.tcl too; a1.toml
+  SIGNOFF PASS). VCM reads 0.955 V and O1 0.78 V in reset at ff_cold.
+- **D10, what still fails.** With both states fixed the operating point still comes from the transient fallback
+  at 8 of 10 corner/sample points of a copy of the psrr deck run to its operating point. Narrowed on ff_cold
+  sample 1 (A1's schematic) by replacing one block at a time: stubbing the logic, the bridge, fb_chopper, the
+  carrier or the comparator leaves the fallback; an ideal A2 OTA (behavioural) gives a dynamic-gmin operating
+  point; within A2, replacing the CMFB amplifier (MC1/MC2 with their diodes) by a fixed NCM or by a behavioural
+  CMFB gives a gmin-stepping operating point; shorting A2's outputs and its stage-1 nodes in reset does not. A2
+  alone (O1 and VCM from sources, nominal, no mismatch) falls back at ff_cold and needs gmin stepping at the other
+  corners but tt, with vntol 1e-4 (not kept: a looser tolerance is not a fix) it converges. Nodesets of all 401
+  nodes from the fallback's solution, more gmin or source steps, itl1 2000, pivtol and the sparse solver did not
+  help. Cause inside A2's CMFB amplifier not shown; dc-state stays open.
+- **cmp_duty_err (redone, not landed).** Cause: the inverter after the comparator's mirror node OA tripped at
+  its own fixed threshold; OA's gain from the input is only ~9, so with the tail in triode at ss_cold the trip
+  sat ~3 mV off and the -95 % pulses were lost. Fix tried: a third stage, a half-size copy of the mirror's output
+  branch (stages 2 and 3 built from the same fingers), so the inverter trips where OA equals the mirror's own
+  gate: cmp_duty_err 0.138 / 0.753 / 0.429 % at tt / ss_cold / ff_cold (`signoff sim signoff/jurlo.toml cmp_duty
+  --corner C` on a copy of the tree), input offset within +-0.6 mV at five corners on a block bench. A first cut
+  with plain half-width devices fell in other model bins and balanced 0.3-0.4 V off (2.5-3.4 mV of offset).
+  Not landed: in the whole circuit (a copy of the psrr deck run to its operating point, tt sample 1) the
+  transient fallback with the new comparator did not end within 25 minutes, where with the old one it ended in
+  about 2 minutes (the same files otherwise); alone, at a balanced input, the new comparator neither oscillates
+  nor needs the fallback. Cause not shown; cells/comparator.spice stays the second cut's.
+- **skew_asym.** Cause: CH_vir's turn-on came from the outgoing replica lane's break edge and its turn-off from
+  the incoming lane's make edge through the slow rising edge of the g5 inverter on AVDD, so CH_vir's switches
+  overlapped 0.4-0.55 ns and the bench's S-current crossing fell anywhere inside that overlap; D12's
+  standard-threshold bootstrap pfets delayed the turn-on by 0.13 ns and pushed every skew the same way. Fix: each
+  replica lane ends at its make edge, and a NAND latch makes both CHOPLV edges from it (both chop directions
+  through the same cells and edge polarities), with tapered line drivers. A smaller RC copy gave less asymmetry
+  but broke the context of the replica fault's patch, so it was not kept.
+- **stress_g5_vgs_power (redone, not landed).** Cause: the bridge's gate drivers swung the full PVDD rail, and a high-side
+  pfet carrying reverse current saw PVDD + I*Ron (5.75 V at ff_hot). Fix: the power gates swing between
+  VGL ~ PVDD/24 and VGH ~ 23/24 PVDD: each last driver stage reaches its gate through a cascode (fast part of the
+  edge) and a small hold device then takes the gate to VGL or VGH; one 1:22:1 divider of 3 kohm units with 10 pF
+  on each rail, switched off by the UVLO while EN = 0 (76 uA at 5.5 V running, none in reset; the third cut's
+  divider drew ~0.58 mA in reset). Two slips on the way: the low-side cascode with its body at PGND (4 V of
+  source-body bias) left GN 1.5 V short of PVDD and its hold charge pulled VGH 0.3 V low (GN 4.1 V at ss_hot,
+  -0.6 points of efficiency): body tied to GN (its own p-well in deep n-well) and the divider from 1:14:1 of
+  5 kohm to 1:22:1 of 3 kohm; hb_tran's new stress loop read `v(xhb.$leg.GN)` as a variable `leg.gn`: node lists
+  indexed in a foreach, as power.sp does. The row's figure is a maximum over the whole run, reset included,
+  where a low-side gate rests at PVDD (5.5 V at ff); in operation the largest is 5.376 V at ff_hot (a copy of
+  the power deck windowed after 5 us). Power runs on a copy of the tree with the other cells at the second
+  cut: stress_g5_vgs_power 5.523 / 5.528 / 4.527 / 5.028 V at ff_hot / ff_cold / ss_hot / tt, efficiency
+  85.7 / 88.3 / 83.8 / 86.3 %, gain 12.126-12.208 dB, no transient fallback. Not landed: in the whole-circuit
+  psrr runs with this cut's other cells (ff_cold sample 1, ss_cold sample 2) the operating point went to the
+  transient fallback (review D10) and that failed: "timestep too small" at the low-side hold pfet's body node
+  (xhb.xln.xhh). Cause not shown; cells/hbridge.spice stays the second cut's.
+- **psrr_floor, attempt 2 at a second corner.** reltol 3e-4 at ss_cold: floor 85.41 / 101.38 dB (samples 1 / 2),
+  psrr_db 89.81 / 91.88 dB, 2550 s of wall time for the two runs side by side (`signoff sim signoff/jurlo.toml
+  psrr --corner ss_cold` on a copy of the tree with the second cut's cells): sample 1 still misses 89 dB.
