@@ -56,7 +56,9 @@ Every figure below comes from one run, named in the last column:
   decks). **A1**: `signoff run signoff/a1.toml` at commit a57ab5e: SIGNOFF PASS.
 - **S2**: the first cut's `signoff run` (commit c49ca7e, four corners, A1 schematic), for the plots below.
 - **S4**: the fourth cut (review D10's two reset states fixed, fb_chopper's replica latch, the psrr bench at reltol
-  3e-4): `signoff sim signoff/jurlo.toml skew lsflip --corner C` on the fourth cut's fb_chopper, 2026-12-22; the
+  3e-4): `signoff sim signoff/jurlo.toml skew lsflip --corner C` on the fourth cut's fb_chopper, 2026-12-22;
+  `signoff sim signoff/jurlo.toml seq_avdd seq_pvdd` (seq_avdd's tt run stopped unfinished for time) and
+  `signoff sim signoff/jurlo.toml seq_rst --corner ss_cold` (phases 0.55 and 0.8 stopped unfinished) on its cells; the
   short benches (loops, loops_cm, startup, chop_ron, chfb_ron, icm, mm_chfb, mm_chin, a1_cmrr) again on its A1,
   and `signoff run signoff/a1.toml` on its layout: SIGNOFF PASS. The whole-circuit figures of the fourth cut are
   those printed by `.ci/run` for the commit that lands it; the S3 figures in the table are of the second cut's
@@ -108,7 +110,7 @@ The project's rows for the design reviews' findings (docs/review.md has every ca
 | chopper on-resistance at the corners (R1) | CH_in <= 100 ohm, change <= 10; CH_vir <= 300; CH_fb path <= 1500 | 20.8-43.5 ohm, 1.8-5.0; 90.2-228.6; 947-1381 ohm | S3 | met |
 | comparator duty error at +-95 % / +-93 % of the carrier (R2) | <= 2 % | 0.39-2.44 % / 0.38-1.34 % | S3 | missed at ss_cold +-95 %, listed |
 | input common-mode margin of A2 / the comparator at ss_cold (R15) | >= 0.05 V | 0.06 / 0.15 V | S3 | met |
-| start: PVDD ramp with AVDD at 0 / AVDD dropout / RST_N at four CLK phases (R12) | output average <= 100 mV; peak PVDD current <= 50 / 1500 / 1500 mA | 0 mV, 4.9-19.6 mA / 38.5-179.8 mV, 659-694 mA / 121.9-1100.8 mV, 655-697 mA (ss_cold) | S3 | PVDD ramp met; dropout and RST_N phases missed at ss_cold, listed |
+| start: PVDD ramp with AVDD at 0 / AVDD dropout / RST_N at four CLK phases (R12) | output average <= 100 mV; peak PVDD current <= 50 / 1500 / 1500 mA | S4: 0 mV, 4.9-19.6 mA / 42.5 mV (ss_cold) and 77.1 mV (ff_hot), 657-694 mA / 172.2-879.7 mV at phases 0.05 and 0.3, 655-694 mA (ss_cold); S3 before D10's fix: dropout 38.5-179.8 mV, RST_N 121.9-1100.8 mV | S4 (S3) | PVDD ramp and dropout met (dropout at tt: the CI run of this commit); RST_N phases missed at ss_cold, listed |
 | CH_in's bootstrap at the first chop, ss_cold (D6) | >= 0.9 of the second chop's | 0.837 | S3 | missed, listed |
 | carrier's differential mean at 25 us, with mismatch (R10) | <= 1 mV | 3.2 to 26.8 mV | S3 | missed, listed |
 | level-shifter edges missed, every corner and at ss_cold with PVDD 5.6 V | 0 | 0 | S3 | met |

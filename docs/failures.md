@@ -264,7 +264,9 @@ second cut and signoff/pending keeps each row.
   to VCM dragged VCM to 1.817 V in reset at ff_cold (bias divider 0.95 V). Fix: the replica lanes have their own
   UVLO on AVDD alone (they follow phi = 0, phi-bar = 1 while EN = 0); a1_cmfb ties VCTRL to O1 in reset (sinks
   diode-connected on O1's CM) and a1_core's four O1-to-VCM switches are gone (layout/a1_core.tcl too; a1.toml
-  SIGNOFF PASS). VCM reads 0.955 V and O1 0.78 V in reset at ff_cold.
+  SIGNOFF PASS). VCM reads 0.955 V and O1 0.78 V in reset at ff_cold. With it the AVDD dropout's output
+  average fell to 42.5 mV at ss_cold (179.8 mV before) and 77.1 mV at ff_hot (run S4), so seq_avdd_out_avg is
+  met; the RST_N phases at ss_cold still read 172.2-879.7 mV and CH_in's first-chop ratio 0.874-0.875.
 - **D10, what still fails.** With both states fixed the operating point still comes from the transient fallback
   at 8 of 10 corner/sample points of a copy of the psrr deck run to its operating point. Narrowed on ff_cold
   sample 1 (A1's schematic) by replacing one block at a time: stubbing the logic, the bridge, fb_chopper, the
