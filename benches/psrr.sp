@@ -34,9 +34,7 @@ Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 * ~1.9 ns step across a whole PWM edge (comparator, bridge logic and gate chains), so that bridge edge landed
 * ~1.1 ns early; 14 of 105 such edges, all at PVDD < 4.93 V, read as 63.96 dB at tt. 1 ns alone still let one
 * deck shift every edge; 1 ns with trtol 1 placed every edge (3.2 ns PWM to output) at the same run time.
-* reltol 3e-4 (default 1e-3): the record's floor (its 40 and 60 kHz bins) is the solver's placement of PWM edges
-* after each chop (review D9); 3e-4 lowers it to 97.9-99.3 dB at tt for ~1.15x the CPU time (docs/failures.md).
-.option trtol=1 reltol=3e-4
+.option trtol=1
 * KLU: the same figures to 5 digits in ~18 % less CPU on the whole circuit (idle bench at tt, tool notes); CI time
 .option klu
 .control

@@ -55,14 +55,6 @@ Every figure below comes from one run, named in the last column:
   `signoff sim signoff/jurlo.toml BENCH` at commit 3450427 (the same circuits; `.option klu` in the whole-circuit
   decks). **A1**: `signoff run signoff/a1.toml` at commit a57ab5e: SIGNOFF PASS.
 - **S2**: the first cut's `signoff run` (commit c49ca7e, four corners, A1 schematic), for the plots below.
-- **S4**: the fourth cut (review D10's two reset states fixed, fb_chopper's replica latch, the psrr bench at reltol
-  3e-4): `signoff sim signoff/jurlo.toml skew lsflip --corner C` on the fourth cut's fb_chopper, 2026-12-22;
-  `signoff sim signoff/jurlo.toml seq_avdd seq_pvdd` (seq_avdd's tt run stopped unfinished for time) and
-  `signoff sim signoff/jurlo.toml seq_rst --corner ss_cold` (phases 0.55 and 0.8 stopped unfinished) on its cells; the
-  short benches (loops, loops_cm, startup, chop_ron, chfb_ron, icm, mm_chfb, mm_chin, a1_cmrr) again on its A1,
-  and `signoff run signoff/a1.toml` on its layout: SIGNOFF PASS. The whole-circuit figures of the fourth cut are
-  those printed by `.ci/run` for the commit that lands it; the S3 figures in the table are of the second cut's
-  circuit (A1's reset, fb_chopper's replica lane and the psrr bench's reltol have changed since).
 
 Every PSRR figure but two (ss_cold and ss_hot sample 2, 11 and 13 dB above their floors) sits within 10 dB of its
 record's floor (the 40 and 60 kHz bins, printed as floor_db): those bound the PSRR rather than measure it (review
@@ -79,7 +71,7 @@ The specification's rows (signoff/jurlo.limits.toml):
 | PSRR at 20 kHz, stretch | >= 79 dB | as above | ss_cold sample 1 (75.3) | S3 | missed (stretch), on its floor |
 | gain at 20 kHz | 12.0 +- 0.5 dB | tt 12.168, ss_cold 12.185, ss_hot 12.207, ff_cold 12.125, ff_hot 12.145 dB | 12.207 dB, ss_hot | S3 | met |
 | efficiency at 0.5 W, both supplies | >= 75 % | tt 86.9, ss_cold 87.6, ss_hot 84.6, ff_cold 88.8, ff_hot 86.2 % (pout 0.499 to 0.508 W) | 84.6 %, ss_hot | S3 | met |
-| skew, feedback against virtual-ground chopper | <= 2 ns | 0.188 to 0.408 ns (with mismatch 0.176 to 0.422) | ff_hot (ss_cold) | S4 | met |
+| skew, feedback against virtual-ground chopper | <= 2 ns | 0.234 to 0.366 ns (with mismatch 0.213 to 0.381) | ss_cold (ss_hot) | S3 | met |
 | idle power, both supplies | <= 26 mW | 8.82 mW | tt | S3 | met |
 | phase margin, A1's common-mode loop (both SC phases, load on the return side) | >= 45 deg | 86.2 to 90.0 deg | ff_cold | S3 | met |
 | phase margin, A2 in place | >= 45 deg | 89.5 to 102.3 deg | ff_hot | S3 | met |
@@ -101,7 +93,7 @@ The project's rows for the design reviews' findings (docs/review.md has every ca
 | A1 alone, gain at 20 kHz, extracted (signoff/a1.toml) | 11.3 to 12.1 dB | 11.44 to 11.79 dB | A1 | met |
 | error budget: CH_fb path / CH_in mismatch after chopping, A1's chopped CMRR | <= 3.51 / 1.97 ohm, >= 83.98 dB | 0.78-1.13 / 0.035-0.123 ohm, 102.0-112.8 dB | S3 | met |
 | the psrr record's floor (D9) | >= 89 dB | 74.9 to 92.9 dB | S3 | missed, listed |
-| skew asymmetry of the two chop directions (R7) | <= 0.3 ns | 0.036 to 0.154 ns (with mismatch 0.035 to 0.223) | S4 | met |
+| skew asymmetry of the two chop directions (R7) | <= 0.3 ns | 0.122 to 0.334 ns (with mismatch 0.045 to 0.287) | S3 | missed at ss_hot and ff_hot, listed |
 | device stress: CH_fb gate drive (D1) | <= 5.5 V | 4.12-4.96 V at 0.5 W, 4.16 V idle at tt | S3 | met |
 | device stress: g5v0d10v5 gate drive, all of fb_chopper and the bridge | <= 5.6 V | 4.73-5.24 V; 5.694 at ff_cold and 5.746 at ff_hot (the bridge's own devices); 5.05 V idle at tt | S3 | missed at ff_cold and ff_hot, listed |
 | device stress: 1.8 V devices of the bootstrapped switches | <= 1.95 V | 2.16-2.24 V at 0.5 W, 2.08 V idle at tt | S3 | missed, listed |
@@ -110,7 +102,7 @@ The project's rows for the design reviews' findings (docs/review.md has every ca
 | chopper on-resistance at the corners (R1) | CH_in <= 100 ohm, change <= 10; CH_vir <= 300; CH_fb path <= 1500 | 20.8-43.5 ohm, 1.8-5.0; 90.2-228.6; 947-1381 ohm | S3 | met |
 | comparator duty error at +-95 % / +-93 % of the carrier (R2) | <= 2 % | 0.39-2.44 % / 0.38-1.34 % | S3 | missed at ss_cold +-95 %, listed |
 | input common-mode margin of A2 / the comparator at ss_cold (R15) | >= 0.05 V | 0.06 / 0.15 V | S3 | met |
-| start: PVDD ramp with AVDD at 0 / AVDD dropout / RST_N at four CLK phases (R12) | output average <= 100 mV; peak PVDD current <= 50 / 1500 / 1500 mA | S4: 0 mV, 4.9-19.6 mA / 42.5 mV (ss_cold) and 77.1 mV (ff_hot), 657-694 mA / 172.2-879.7 mV at phases 0.05 and 0.3, 655-694 mA (ss_cold); S3 before D10's fix: dropout 38.5-179.8 mV, RST_N 121.9-1100.8 mV | S4 (S3) | PVDD ramp and dropout met (dropout at tt: the CI run of this commit); RST_N phases missed at ss_cold, listed |
+| start: PVDD ramp with AVDD at 0 / AVDD dropout / RST_N at four CLK phases (R12) | output average <= 100 mV; peak PVDD current <= 50 / 1500 / 1500 mA | 0 mV, 4.9-19.6 mA / 38.5-179.8 mV, 659-694 mA / 121.9-1100.8 mV, 655-697 mA (ss_cold) | S3 | PVDD ramp met; dropout and RST_N phases missed at ss_cold, listed |
 | CH_in's bootstrap at the first chop, ss_cold (D6) | >= 0.9 of the second chop's | 0.837 | S3 | missed, listed |
 | carrier's differential mean at 25 us, with mismatch (R10) | <= 1 mV | 3.2 to 26.8 mV | S3 | missed, listed |
 | level-shifter edges missed, every corner and at ss_cold with PVDD 5.6 V | 0 | 0 | S3 | met |

@@ -13,9 +13,7 @@ with the ports it gives; these are the places where it does something else or mo
   two chop directions within 3 ps of each other.
 - **fb_chopper holds the straight state while EN = 0** (CHOP = 0, CHOPLV = 0, CHOPLVB = 1) rather than all switches
   off, since a bootstrapped switch with both its clocks low has a floating gate; with AVDD absent its UVLO turns
-  every CH_fb gate off. Until the fourth cut that UVLO also held the replica lanes while EN = 0, so both lines
-  read 0 and A1's sink chopper was off (review D10); the replica lanes now have a UVLO on AVDD alone, and the
-  latch that makes CHOPLV and CHOPLVB from the lanes' make edges (review R7) is then set, not left holding.
+  every CH_fb gate off.
 - **1 kohm sense-line resistors at fb_chopper's inputs.** In the dead time an output sits a body-diode drop past a
   rail; tied straight to the bridge outputs, the CH_fb switches' own junctions were forward-biased hard and the
   whole-circuit transient stopped (docs/failures.md). The resistors add 1 % to R_FB (+0.09 dB of gain, inside the

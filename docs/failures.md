@@ -252,7 +252,14 @@ second cut and signoff/pending keeps each row.
   inputs by 0.8 V: renamed. power.sp, idle.sp and seq_rst.sp read a1_core's inner nodes by their extracted names,
   so with `--schematic` lv_v and chin_boot_ratio cannot be measured (not fixed).
 
-## Fourth cut of issue 6
+## Fourth cut of issue 6 (not landed; main keeps the second cut's circuits)
+The fourth cut (the D10 reset fixes, the replica latch, the psrr bench at reltol 3e-4; commits f5dc0b2 and
+754229a, reverted) ran `.ci/run` on a clean clone of 754229a: psrr at tt, ss_cold, ss_hot and ff_cold gave PSRR
+79.8-93.5 dB on floors of 88.45-109.2 dB, power, seq_pvdd and seq_rst ran, and seq_avdd at ss_cold and ff_hot
+read 42.5 and 77.1 mV; but seq_avdd at tt sat in ngspice's transient-fallback operating point for over 30
+minutes (its limit is 60 minutes for the whole run), so the cut was taken back before that run's end. Its
+figures below are from that CI run and from `signoff sim` runs on copies of the tree. Cause of the slow
+fallback not shown; it is the same failure as D10's (A2's CMFB amplifier), so D10 comes first.
 - **Process slip: the third cut's branch was lost.** The work of the third cut sat on a local branch
   (wip/third-cut) that was never merged; the environment was restarted between sessions and only main and
   uncommitted changes were kept, so every cell and bench of that branch was gone. Its design notes (the section

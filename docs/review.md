@@ -8,7 +8,6 @@ the test or run that shows it handled at this stage, and what is still to come. 
 - `signoff sim signoff/jurlo.toml BENCH --corner tt`, run on 2026-12-21 (commits named per row).
 - S2: `signoff run signoff/jurlo.toml` on a clean clone of commit c49ca7e, all four corners, two mismatch samples
   for the PSRR bench; README.md's table has its figures.
-- S3, S4: the runs defined in README.md's Results.
 
 ## The design review (R1-R15)
 
@@ -20,7 +19,7 @@ the test or run that shows it handled at this stage, and what is still to come. 
 | R4 | chops collide with output edges | fb_chopper delays CHOP by a replica of t_pwm before its level shifters (cells/fb_chopper.spice); project rows chop_edge_psrr and chop_edge_power (>= 5 ns) | psrr and power benches print chop_edge_min_ns (tools/measure.py chopgap); S2: 85.2-101.5 ns idle, 20.7-28.0 ns at 0.5 W | project rows in every sign-off run |
 | R5 | CH_in's on-resistance change sets distortion outside the loop | bootstrapped CH_in, 30 um (cells/a1_chin.spice) | benches/blk/a1_gain_level.sp (`make blocks`): Ron 28.6 / 30.4 / 32.1 ohm at 0.45 / 0.9 / 1.35 V, change 3.5 ohm (<= 10), input network gain error 0.0005 %, HD3 -115 dB at 0.9 V peak differential | tt; the model's fit of Ron against voltage comes with the model |
 | R6 | the PSRR budget missed a term and mis-added | terms as revised in architecture.md | tools/budget.py, tests/test_budget.py (CH_vir 796 kohm/dR, CH_fb 5 ohm -> 86.9 dB, the plan's 72.4 dB linear and 80.3 dB RSS); it writes the rows dr_chfb, dr_chin and a1_cmrr (signoff/inc/budget.toml) and prints its PSRR beside each whole-circuit psrr_20k (`make budget`, run by `make test`) | built |
-| R7 | skew differing between chop directions leaks into the band | skew taken at commutation (currents), per direction; phi and phi-bar lanes built from the same cells; R_FB's RC in the replica; both CHOPLV edges from the make edge through one latch (fourth cut) | benches/skew.sp prints skew_ns and skew_asym_ns; project row skew_asym (<= 0.3 ns) | S2: skew_ns 0.51-0.95, skew_asym_ns 0.16-0.21 (0.26 at ss_cold with PVDD 5.6 V); S4 (README.md): skew_asym 0.036-0.154 ns at five corners |
+| R7 | skew differing between chop directions leaks into the band | skew taken at commutation (currents), per direction; phi and phi-bar lanes built from the same cells; R_FB's RC in the replica | benches/skew.sp prints skew_ns and skew_asym_ns; project row skew_asym (<= 0.3 ns) | S2: skew_ns 0.51-0.95, skew_asym_ns 0.16-0.21 (0.26 at ss_cold with PVDD 5.6 V) |
 | R8 | the 217 Hz stretch is capped by switch mismatch | | `tools/budget.py terms --freq 217` prints them (test_r8_*: ~81 dB with the 20 kHz sizing, >= 100 dB per switch term at 1.1 and 0.6 ohm); the model's psrr_217 row | budget built; the model is the next issue's |
 | R9 | loop numbers were nominal only | the carrier integrates CLK through res_high_po into MIM, the loop filter's device types (cells/carrier.spice) | benches/loops.sp: pm_mod_deg with K and t_pwm measured in the same run; S2: 63.5-67.8 deg, unity gain 359-423 kHz, loop gain 39.2-44.5 dB at 20 kHz, K 7.7-12.4 | the budget script over the corners is not built yet (error-budget) |
 | R10 | the carrier starts wound up | carrier reset by RST_N; no slow servo; a res_high_po leak across each C_t (tau 3 us, see case 1); C1 and C2 shorted while EN = 0 | psrr bench prints tri_dmean_mv (the differential mean over the carrier period ending at 25 us); project row carrier_mean (<= 1 mV, with the psrr runs' mismatch). The ripple-off floor: the psrr deck with no ripple gave a 6.9 uV output tone, i.e. 83 dB against 0.1 V (hand run of benches/psrr.sp with the ripple amplitude set to 0, tt, commit ee5cded, before the 1 ns step limit and the chop clock's fix; that run's chop regularity was not checked, so this floor is not a clean one and its rerun is to come) | carrier_mean missed: 21.4-32.3 mV with mismatch (S2; listed in signoff/pending); the floor's clean rerun is to come |
@@ -53,12 +52,12 @@ commit named where it matters); **A1**, `signoff run signoff/a1.toml` at commit 
 | D2 | A1's CMFB loop broken at the wrong point, one phase | benches/loops.sp: a replica of the sink gates on the return side, both SC phases, the lower margin reported | pm_a1_cmfb (locked), pm_a1_cmfb_p1/_p2; H: 86.2-94.3 deg over five corners | met |
 | D3 | other feedback amplifiers show no margin | benches/loops_cm.sp (new); the carrier's CMFB pair degenerated (its margin was 37.6-54.4 deg on a true break) | pm_a2_cm 83.6-95.6, pm_carrier_dm 80.5-85.2, pm_carrier_cm 65.2-106.7, pm_vcm_buf 90.1-90.7 deg, bias_loop largest loop gain -4.2 to -5.0 dB (H, five corners) | met; A2's and the VCM follower's loops are read by injection at the pair's reference gate (shared tail, where that method agreed with a true break within 1.4 deg on the carrier), not by a cut wire |
 | D4 | the PWM loop's margin from a linear stand-in only | benches/loopgain.sp: the whole circuit at 0.5 W with a series differential tone in the feedback path at 290, 410 and 570 kHz, read by measure.py loopgain (whole-period DFT); the stand-in kept | rows pm_mod_tran and mod_fu_tran beside mod_fu_standin; H (A1's schematic): 59.8 deg / 377.6 kHz at tt against the stand-in's 66.6 deg / 394 kHz, 56.7 deg / 397.0 kHz at ff_cold against 63.2 deg / 425 kHz; the loop gains differ by less than 1 dB at 410 kHz | met; the rows run as `make loopgain` (signoff/long/), not in CI (signoff/pending: loopgain-ci); the ff_cold run's operating point came from the transient fallback (D10) |
-| D5 | the skew bench leaves out CHOPLV's load | benches/skew.sp: CHOPLV loaded with a1_core's gating gates, CH_vir through them, CH_in, copies of A1's input, output and sink chopper switches and 75 fF of route | skew_samples and skew_asym_samples (2 samples, five corners); S4 (the replica latch): skew_asym 0.036-0.154 ns nominal, 0.035-0.223 ns with mismatch; S3 before it: 0.122-0.334 ns nominal | met |
+| D5 | the skew bench leaves out CHOPLV's load | benches/skew.sp: CHOPLV loaded with a1_core's gating gates, CH_vir through them, CH_in, copies of A1's input, output and sink chopper switches and 75 fF of route | skew_samples and skew_asym_samples (2 samples, five corners); S3: skew 0.213-0.381 ns, skew_asym 0.045-0.287 ns with mismatch; nominal skew_asym 0.122-0.334 ns | skew met; nominal skew_asym missed at ss_hot and ff_hot after D12's fix moved CH_vir's timing, listed |
 | D6 | the first chop may find CH_in under-bootstrapped; a comment contradicts the RTL | benches/seq_rst.sp prints the crossed switches' gate drive at the first chop against the second; a1_core's comment corrected (its CHOP is CHOPLV, which follows CHOP's rise by 13.5-18.5 ns) | row chin_boot_first; H (before D12's fix): 0.955 of the second chop's drive at ss_cold at four RST_N phases, 0.950 at tt; S3 (after it): 0.837 at ss_cold | comment corrected; the first-chop bootstrap missed after D12's fix (likely the standard-threshold MC recharging slower; not shown), listed |
 | D7 | A1's gain in place is 42 dB | figures (benches/loops.sp, H, five corners) | loop gain 95.6-98.6 dB at 217 Hz, 82.2-84.5 dB at 1 kHz (plan >= 75), 39.2-44.6 dB at 20 kHz (gain error < 0.1 dB); the virtual-ground residue at 20 kHz and 0.5 W 1.24 mV at tt, 1.68 mV at ff_cold (-57 and -54 dB under the input); docs/design.md | limits no row: not changed |
 | D8 | carrier_mean unmet | stays listed | docs/design.md: what the mean costs in modulation range | unmet, listed |
 | D9 | the PSRR figure sits on its record's floor | measure.py prints floor_db (the 40 and 60 kHz bins) beside psrr_db in every psrr run; row psrr_floor (>= 89 dB); cause found by ripple-off runs | H: ripple-off tt records with mismatch 4.3-8.1 uV in the 20-60 kHz bins at ngspice's default reltol, 0.14-0.24 uV at reltol 1e-4 (113 dB); the floor is the solver's PWM edge placement after each chop | cause shown; floor >= 89 dB not met in CI (listed: psrr_floor), so every psrr figure of S3 within 10 dB of its floor is a bound |
-| D10 | operating points only by the transient fallback | two undefined reset states fixed: fb_chopper's replica lanes held by an AVDD-only UVLO (CHOPLVB = 1, A1's sinks on, while EN = 0); A1's sinks diode-connected on O1 in reset and O1 no longer tied to VCM (cells/a1_cmfb.spice, a1_core.spice, layout/a1_core.tcl) | a copy of the psrr deck run to its operating point (VCM 0.955 V in reset at ff_cold, was 1.817 V); block-by-block substitution narrows the remaining Newton failure to A2's CMFB amplifier (docs/failures.md, fourth cut) | open, listed (dc-state): most operating points still come from the fallback |
+| D10 | operating points only by the transient fallback | two undefined reset states found (CHOPLVB held low with CHOPLV: A1's sinks off; A1's common-mode control dragging VCM to 1.16-1.70 V) and fixed on the branch wip/third-cut, where Newton still fails | docs/failures.md (third cut) | open, listed (dc-state); the fixes are not on main |
 | D11 | ideal clock and control drive, few wire loads | every whole-circuit deck drives CLK, RST_N and DIV20 through 200 ohm with 0.5 ns edges (and a clkduty parameter); jurlo.spice loads CLK, EN, CHOP, CHOPLV/B, PWM/B and each bridge output (1 pF to its pad); hbridge its power-gate buses; a1_core's own nets from its extraction | the benches; S3 | done |
 | D12 | gain and PSRR fail at ff_hot | cause: CH_vir's bootstrap drooping at ff, 85 C (a1_bsw's lvt pfets leaked); those pfets standard-threshold; CH_fb kept inside the rails (D1) | chop_ron at ff_hot: CH_in 31.4-38.0, CH_vir 162.8-177.1 ohm (were 2727 ohm and 90.8 kohm); S3 at ff_hot: gain 12.145 dB, PSRR 83.0 / 86.8 dB on floors of 86.3 / 90.1 dB (53.5 / 49.9 dB in H before A1's sink chopper) | gain and PSRR met at ff_hot |
 | D13 | the carrier follows CLK's duty | a coupling-cap carrier was built and removed it, but cost the whole circuit's PSRR (57.4 dB at tt), so it is not kept | rows gain_20k_clkduty and efficiency_clkduty (48 and 52 %, tt and ss_hot): with the coupling caps 12.169/12.170 dB and 86.86/86.85 % at tt, 12.208/12.211 dB and 84.55/84.54 % at ss_hot (H); S3 has the figures of the carrier as it stands | open, listed (clk-duty); the CLK pin accepts 50 +- 0.1 % |
