@@ -255,11 +255,13 @@ second cut and signoff/pending keeps each row.
 ## Fourth cut of issue 6 (not landed; main keeps the second cut's circuits)
 The fourth cut (the D10 reset fixes, the replica latch, the psrr bench at reltol 3e-4; commits f5dc0b2 and
 754229a, reverted) ran `.ci/run` on a clean clone of 754229a: psrr at tt, ss_cold, ss_hot and ff_cold gave PSRR
-79.8-93.5 dB on floors of 88.45-109.2 dB, power, seq_pvdd and seq_rst ran, and seq_avdd at ss_cold and ff_hot
-read 42.5 and 77.1 mV; but seq_avdd at tt sat in ngspice's transient-fallback operating point for over 30
-minutes (its limit is 60 minutes for the whole run), so the cut was taken back before that run's end. Its
-figures below are from that CI run and from `signoff sim` runs on copies of the tree. Cause of the slow
-fallback not shown; it is the same failure as D10's (A2's CMFB amplifier), so D10 comes first.
+79.8-93.5 dB on floors of 88.45-109.2 dB (only ff_cold's two samples and tt sample 1 sit more than 10 dB above
+their floors; the rest bound PSRR), every one of those eight operating points from ngspice's transient fallback;
+power, seq_pvdd and seq_rst ran, and seq_avdd at ss_cold and ff_hot read 42.5 and 77.1 mV; but seq_avdd at tt
+sat in the transient-fallback operating point for 48 minutes and had not left it when the run was stopped (the
+bench's limit is 60 minutes for the whole run), so the cut was taken back. Its figures below are from that CI
+run and from `signoff sim` runs on copies of the tree. Cause of the slow fallback not shown; whether it is the
+A2 CMFB failure below is not shown either.
 - **Process slip: the third cut's branch was lost.** The work of the third cut sat on a local branch
   (wip/third-cut) that was never merged; the environment was restarted between sessions and only main and
   uncommitted changes were kept, so every cell and bench of that branch was gone. Its design notes (the section
@@ -271,9 +273,12 @@ fallback not shown; it is the same failure as D10's (A2's CMFB amplifier), so D1
   to VCM dragged VCM to 1.817 V in reset at ff_cold (bias divider 0.95 V). Fix: the replica lanes have their own
   UVLO on AVDD alone (they follow phi = 0, phi-bar = 1 while EN = 0); a1_cmfb ties VCTRL to O1 in reset (sinks
   diode-connected on O1's CM) and a1_core's four O1-to-VCM switches are gone (layout/a1_core.tcl too; a1.toml
-  SIGNOFF PASS). VCM reads 0.955 V and O1 0.78 V in reset at ff_cold. With it the AVDD dropout's output
-  average fell to 42.5 mV at ss_cold (179.8 mV before) and 77.1 mV at ff_hot (run S4), so seq_avdd_out_avg is
-  met; the RST_N phases at ss_cold still read 172.2-879.7 mV and CH_in's first-chop ratio 0.874-0.875.
+  SIGNOFF PASS). VCM reads 0.955 V and O1 0.78 V in reset at ff_cold, from a transient-fallback operating
+  point. With it the AVDD dropout's output average fell to 42.5 mV at ss_cold (179.8 mV before) and 77.1 mV at
+  ff_hot (`signoff sim signoff/jurlo.toml seq_avdd` on a copy of the tree, and the CI run above), under the
+  100 mV limit at those two corners; tt did not finish. The RST_N phases at ss_cold still read 172.2-879.7 mV
+  and CH_in's first-chop ratio 0.874-0.875 (`signoff sim signoff/jurlo.toml seq_rst --corner ss_cold`, phases
+  0.05 and 0.3).
 - **D10, what still fails.** With both states fixed the operating point still comes from the transient fallback
   at 8 of 10 corner/sample points of a copy of the psrr deck run to its operating point. Narrowed on ff_cold
   sample 1 (A1's schematic) by replacing one block at a time: stubbing the logic, the bridge, fb_chopper, the
@@ -321,4 +326,6 @@ fallback not shown; it is the same failure as D10's (A2's CMFB amplifier), so D1
   (xhb.xln.xhh). Cause not shown; cells/hbridge.spice stays the second cut's.
 - **psrr_floor, attempt 2 at a second corner.** reltol 3e-4 at ss_cold: floor 85.41 / 101.38 dB (samples 1 / 2),
   psrr_db 89.81 / 91.88 dB, 2550 s of wall time for the two runs side by side (`signoff sim signoff/jurlo.toml
-  psrr --corner ss_cold` on a copy of the tree with the second cut's cells): sample 1 still misses 89 dB.
+  psrr --corner ss_cold` on a copy of the tree with the second cut's cells; both operating points without the
+  transient fallback): sample 1 still misses 89 dB, and both PSRR figures sit within 10 dB of their floors, so
+  they bound PSRR.
