@@ -28,4 +28,7 @@ CWPWMB pwmb AGND 75f
 * OUTP, OUTN: bridge to the pads, wide metal (~20 um x 300 um) and the pad: ~1 pF each to PGND
 CWOP OUTP PGND 1p
 CWON OUTN PGND 1p
+* DIV20's pull-down (~0.3 MOhm, ~3 uA when driven high): a floating test pin reads 0. Last in the cell, so that the
+* kit's mismatch draws of every other device stay as they were.
+XPD DIV20 AVDD AGND AGND sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends

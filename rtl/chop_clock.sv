@@ -1,3 +1,6 @@
+// ---------------------------------------------------------------------------------------------------------------
+// chop_clock.sv: Jurlo's chopping clock, CLK/21 (CLK/20 on DIV20)
+// ---------------------------------------------------------------------------------------------------------------
 // Chopping clock of Jurlo. CLK is the 2.1 MHz bench clock whose edges are the carrier peaks (rising edge: one
 // peak, falling edge: the other). A count on the rising edge, 0..20 (DIV20 = 0) or 0..19 (DIV20 = 1), and one
 // falling-edge register make CHOP:
@@ -6,6 +9,7 @@
 //   DIV20 = 1: high for 10 and low for 10 periods (f_clk/20 = 105 kHz), rising edges only (test setting).
 // DIV20 is synchronised and takes effect only when the count wraps, so a change never shortens a CHOP phase.
 // EN rises with the first CHOP edge after reset, on a rising CLK edge (a carrier peak).
+// DIV20 has a pull-down at the pin (cells/jurlo.spice): a floating pin reads 0, as `=== 1'b1` reads it here.
 `timescale 1ns / 1ps
 module chop_clock (
     input  logic CLK,
@@ -32,7 +36,7 @@ module chop_clock (
       hi     <= 1'b0;
       EN     <= 1'b0;
     end else begin
-      div_s1 <= DIV20;
+      div_s1 <= DIV20 === 1'b1;
       div_s2 <= div_s1;
       if (cnt == last) begin
         cnt  <= 5'd0;
