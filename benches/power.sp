@@ -13,8 +13,10 @@ Vavdd avdd 0 {vdd}
 Vpvdd pvdd_src 0 {pvdd}
 Rpv pvdd_src pvdd 0.05
 Rpg pgnd 0 0.05
-Vsp sp 0 sin(0.9 0.425 20e3)
-Vsn sn 0 sin(0.9 -0.425 20e3)
+* peak per side: 0.425 V makes 0.5 W (swept by signoff/long/effcurve.toml)
+.param vinpk=0.425
+Vsp sp 0 sin(0.9 {vinpk} 20e3)
+Vsn sn 0 sin(0.9 {-vinpk} 20e3)
 Rsp sp inp 100
 Rsn sn inn 100
 * CLK, RST_N and DIV20 as driven on chip (review D11): 200 ohm source impedance (a clock or logic driver's

@@ -46,7 +46,7 @@ module tb_model;
   logic clk, rst_n;
   always_comb begin
     t = real'(n) * DT;
-    clk = ((n / NHALF) % 2) == 0;
+    clk = ((n / longint'(NHALF)) % 2) == 0;
     rst_n = n >= 5 * NHALF / 2;
     v_sp = 0.9 + 0.5 * vin_pk * $sin(2.0 * PI * fin * t);
     v_sn = 0.9 - 0.5 * vin_pk * $sin(2.0 * PI * fin * t);

@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
-"""Writes the synthetic records that tests/test_measure.py reads, into tests/cases/ (generated: rerun this
-script rather than editing them). Each record looks like an ngspice wrdata file: a header of vector names, then
-time and values on uneven time steps (5 to 15 ns, fixed seed), as the simulator's own points would be."""
+# -----------------------------------------------------------------------------------------------------------------
+# make_cases.py: writes the synthetic records of tests/cases/
+# -----------------------------------------------------------------------------------------------------------------
+"""Writes the synthetic records that tests/test_measure.py and tests/test_thdn.py read, into tests/cases/
+(generated: rerun this script rather than editing them). Each record looks like an ngspice wrdata file: a header
+of vector names, then time and values on uneven time steps (fixed seed), as the simulator's own points would be;
+the records thdn_known and thdn_swapped_columns have the real-number model's uniform steps instead."""
 import math
 import os
 
@@ -93,6 +97,7 @@ def main():
     chop_case("chop_one_short.dat", short_at=3)
     loopgain_case("loopgain_known.dat")
     seq_case("seq_step.dat")
+    thdn_cases()
 
 
 # loop gain at the injected tones of benches/loopgain.sp (magnitude, degrees): |T| = 1 falls between 410 and
@@ -159,6 +164,75 @@ def seq_case(name):
     k = int(np.searchsorted(t, 30e-6))
     i[k] = 0.7
     write(name, {"v(outp)": 2.5 + sq + step / 2, "v(outn)": 2.5 - sq - step / 2, "ipvdd": i}, t)
+
+
+# THD+N (measure.py thdn): 1 kHz in 20 kHz, as the model's thdn_1k row measures it
+TH_F, TH_A, TH_BW = 1e3, 1.0, 20e3
+# model-like record: uniform steps of 2 us, window 0.5..4.5 ms (bins of 250 Hz, the tone in bin 4, 80 bins to
+# 20 kHz, 2000 points in the window); harmonic n of the tone at TH_H[n] V peak (the 25th above the band)
+TH_DT, TH_W0, TH_W1 = 2e-6, 0.5e-3, 4.5e-3
+TH_H = {2: 1e-3, 3: 5e-4, 5: 2e-4, 20: 1e-4, 25: 3e-3}
+# noise: TH_NA V peak with a random phase (seed TH_SEED) in every bin of the window up to 499 kHz that is not a
+# multiple of the tone's, so the harmonics' bins hold the harmonics alone and both answers are exact
+TH_NA, TH_SEED = 1.5e-4, 7
+# ngspice-like record: uneven steps of 0.5 to 2 us with points at the chop's edges, window 0.5..2.5 ms (bins of
+# 500 Hz), harmonics at TH_HS[n]; a +-50 mV 100 kHz chop square wave, coherent in the window, adds no in-band bin
+TH_S0, TH_S1 = 0.5e-3, 2.5e-3
+TH_HS = {2: 1e-3, 3: 5e-4, 20: 2e-4, 21: 3e-3}
+
+
+def thdn_model_signal(t):
+    """The differential output of thdn_known.dat: tone, harmonics, noise and a 50 mV offset."""
+    x = TH_A * np.sin(2 * math.pi * TH_F * t + 0.3) + 0.05
+    for n, h in TH_H.items():
+        x += h * np.sin(2 * math.pi * n * TH_F * t + 0.7 * n)
+    span = TH_W1 - TH_W0
+    kf = int(round(TH_F * span))
+    nyq = int(round(span / TH_DT / 2))
+    rng = np.random.default_rng(TH_SEED)
+    phases = rng.uniform(0, 2 * math.pi, size=nyq)
+    for k in range(1, nyq):
+        if k % kf:
+            x += TH_NA * np.cos(2 * math.pi * k / span * (t - TH_W0) + phases[k])
+    return x
+
+
+def thdn_cases():
+    """Records for measure.py thdn. Both sides carry a common-mode 2 kHz tone and 2.5 V, which the difference
+    removes."""
+    t = np.round(np.arange(0, int(round((TH_W1 + TH_W0) / TH_DT)) + 1) * TH_DT, 12)
+    x = thdn_model_signal(t)
+    cm = 2.5 + 0.2 * np.sin(2 * math.pi * 2 * TH_F * t)
+    write("thdn_known.dat", {"v(outp)": cm + x / 2, "v(outn)": cm - x / 2}, t)
+    # the output in the input's columns and a clean tone in the output's
+    clean = TH_A * np.sin(2 * math.pi * TH_F * t + 0.3)
+    write("thdn_swapped_columns.dat", {"v(outp)": cm + clean / 2, "v(outn)": cm - clean / 2,
+                                       "v(inp)": cm + x / 2, "v(inn)": cm - x / 2}, t)
+    # ngspice-like: uneven steps, points at both ends of each chop edge
+    rng = np.random.default_rng(8)
+    t1 = TH_S1 + 10e-6
+    steps = rng.uniform(0.5e-6, 2e-6, size=int(t1 / 0.5e-6) + 10)
+    ts = np.concatenate(([0.0], np.cumsum(steps)))
+    edges = [k / (2 * F_CHOP) for k in range(1, int(t1 * 2 * F_CHOP) + 1)]
+    ts = np.unique(np.round(np.concatenate((ts, edges, np.array(edges) + EDGE)), 15))
+    ts = ts[ts <= t1]
+    xs = TH_A * np.sin(2 * math.pi * TH_F * ts + 0.3) + 0.05 + square(ts, F_CHOP, 0.05)
+    for n, h in TH_HS.items():
+        xs += h * np.sin(2 * math.pi * n * TH_F * ts - 0.4 * n)
+    cms = 2.5 + 0.2 * np.sin(2 * math.pi * 2 * TH_F * ts)
+    cols = {"v(outp)": cms + xs / 2, "v(outn)": cms - xs / 2}
+    write("thdn_ngspice.dat", cols, ts)
+    # the tone at 0.1 V, and 1 V in the next bin (1.5 kHz) and 10 mV at 2 kHz
+    xn = (0.1 * np.sin(2 * math.pi * TH_F * ts) + 1.0 * np.sin(2 * math.pi * 1.5 * TH_F * ts + 1.0)
+          + 0.01 * np.sin(2 * math.pi * 2 * TH_F * ts + 2.0))
+    write("thdn_next_bin.dat", {"v(outp)": 2.5 + xn / 2, "v(outn)": 2.5 - xn / 2}, ts)
+    # truncated: stops at 2 ms, inside the window; cut mid-row; one value that is not a number
+    write("thdn_short.dat", cols, ts, n_rows=int(np.searchsorted(ts, 2e-3)))
+    write("thdn_cut_row.dat", cols, ts, cut_last=True)
+    path = write("thdn_bad_number.dat", cols, ts, n_rows=200)
+    lines = open(path).read().splitlines()
+    lines[100] = " ".join(lines[100].split()[:2] + ["1.2.3"])
+    open(path, "w").write("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# -----------------------------------------------------------------------------------------------------------------
+# measure.py: tone, PSRR, power, THD+N and timing figures from records
+# -----------------------------------------------------------------------------------------------------------------
 """Measurements on ngspice records (wrdata with wr_singlescale and wr_vecnames: a header line of vector names,
 then one row per time point, time first).
 
@@ -32,6 +35,10 @@ seq (review R12, supply sequencing and start) prints out_avg_max_mv, the largest
 consecutive windows (1 us by default) that tile [start, stop] (a DC step on the speaker), the window where it
 falls (out_avg_at_us, its start), and ipvdd_pk_ma, the largest |current| of the named column in [start, stop]
 (a leg high into the coil, or shoot-through). The windows must tile the span exactly.
+  measure.py thdn FILE --start S --stop S --tone F --bw F [--chop F] [--carrier F] [--out A [B]]
+thdn prints thdn_db (the rms of every bin k/(stop - start) in (0, bw] but the tone's, over the tone's rms), thd_db
+(the harmonics 2..N of the tone at or under bw only) and fund_v (the tone's peak). Each bin is the exact integral
+over the window, as for the tone; DC is not a bin. --out: one column, or the difference of two (default).
 Exit status 2 with a message on stderr for a refused window, a truncated record, a missing column or a bad number.
 """
 import argparse
@@ -106,18 +113,30 @@ def clip(t, x, start, stop):
     return tt[keep], xx[keep]
 
 
+def integral(tt, xx, w, start):
+    """integral of x(t) exp(-j w t) dt over the points tt, x linear between them: exact for a line. A segment's
+    exp(-j w t1) - exp(-j w t0) is taken as exp(-j w t0) (exp(-j w h) - 1), the latter from sines: a difference of
+    two exp() loses digits on the short segments at the 100 ps edges, where the slope is largest."""
+    t0 = tt[:-1] - start
+    h = np.diff(tt)
+    dx = np.diff(xx)
+    e0 = np.exp(-1j * w * t0)
+    d = -2 * np.sin(w * h / 2) ** 2 - 1j * np.sin(w * h)
+    seg = e0 * ((1j / w) * (dx + xx[1:] * d) + (dx / h / w ** 2) * d)
+    return np.sum(seg) * np.exp(-1j * w * start)
+
+
 def tone(t, x, start, stop, f):
     """Complex amplitude of x at f over the window: (2/T) integral x(t) exp(-j w t) dt, x linear between points."""
     tt, xx = clip(t, x, start, stop)
-    w = 2 * math.pi * f
-    t0, t1 = tt[:-1], tt[1:]
-    x0, x1 = xx[:-1], xx[1:]
-    h = t1 - t0
-    slope = (x1 - x0) / h
-    e0, e1 = np.exp(-1j * w * t0), np.exp(-1j * w * t1)
-    # integral over a segment of (x0 + s (t - t0)) e^{-jwt}: exact for a line
-    seg = (1j / w) * (x1 * e1 - x0 * e0) + (slope / w ** 2) * (e1 - e0)
-    return 2.0 / (stop - start) * np.sum(seg)
+    return 2.0 / (stop - start) * integral(tt, xx, 2 * math.pi * f, start)
+
+
+def spectrum(t, x, start, stop, kmax):
+    """Complex amplitudes of x at k / (stop - start), k = 1..kmax, each as tone() takes it; clipped once."""
+    tt, xx = clip(t, x, start, stop)
+    span = stop - start
+    return np.array([2.0 / span * integral(tt, xx, 2 * math.pi * k / span, start) for k in range(1, kmax + 1)])
 
 
 def mean(t, x, start, stop):
@@ -193,6 +212,34 @@ def cmd_power(a):
     print("pin_w = %.5f" % pin)
     print("eff_pct = %.3f" % (100 * pout / pin))
     print("mod_depth = %.4f" % (ao / pvdd_mean))
+
+
+def cmd_thdn(a):
+    """THD+N and THD of the tone in (0, bw] on the window's own bins (every multiple of 1 / (stop - start))."""
+    check_window(a.start, a.stop, {"tone": a.tone, "chop": a.chop, "carrier": a.carrier})
+    span = a.stop - a.start
+    kf = int(round(a.tone * span))
+    kmax = int(math.floor(a.bw * span * (1 + 1e-9)))
+    if a.bw < a.tone:
+        raise MeasureError("band %g Hz is under the tone %g Hz" % (a.bw, a.tone))
+    if kmax < 2 * kf:
+        raise MeasureError("no harmonic of %g Hz at or under %g Hz: THD is not defined, refused" % (a.tone, a.bw))
+    if len(a.out) > 2:
+        raise MeasureError("--out takes one column or two (their difference), not %d" % len(a.out))
+    rec = read_record(a.file)
+    t = column(rec, "time")
+    x = column(rec, a.out[0]) - (column(rec, a.out[1]) if len(a.out) == 2 else 0.0)
+    amp = np.abs(spectrum(t, x, a.start, a.stop, kmax))
+    fund = amp[kf - 1]
+    if fund <= 0:
+        raise MeasureError("no tone at %g Hz: not a measurement" % a.tone)
+    rest = np.sum(np.delete(amp, kf - 1) ** 2)
+    harm = np.sum(amp[2 * kf - 1::kf] ** 2)
+    if rest <= 0 or harm <= 0:
+        raise MeasureError("the residue is exactly zero: not a record of a simulation")
+    print("thdn_db = %.3f" % (10 * math.log10(rest / fund ** 2)))
+    print("thd_db = %.3f" % (10 * math.log10(harm / fund ** 2)))
+    print("fund_v = %.6g" % fund)
 
 
 def crossings(t, x, level):
@@ -335,6 +382,15 @@ def main(argv=None):
     p.add_argument("--rload", type=float, required=True)
     p.add_argument("--load-current", default="i(vload)")
     p.add_argument("--supplies", default="v(pvdd_src):ipvdd,v(avdd):iavdd")
+    p = sub.add_parser("thdn")
+    p.add_argument("file")
+    p.add_argument("--start", type=float, required=True)
+    p.add_argument("--stop", type=float, required=True)
+    p.add_argument("--tone", type=float, required=True)
+    p.add_argument("--bw", type=float, required=True, help="top of the band, Hz: the bins are in (0, bw]")
+    p.add_argument("--chop", type=float, help="chop frequency the window must also hold whole")
+    p.add_argument("--carrier", type=float, help="carrier frequency the window must also hold whole")
+    p.add_argument("--out", nargs="+", default=["v(outp)", "v(outn)"], help="A, or A B for A - B")
     p = sub.add_parser("chopgap")
     p.add_argument("file")
     p.add_argument("--start", type=float, required=True)
@@ -374,7 +430,7 @@ def main(argv=None):
         ap.error("--residue needs --signal")
     try:
         {"psrr": cmd_psrr, "power": cmd_power, "chopgap": cmd_chopgap, "flips": cmd_flips,
-         "loopgain": cmd_loopgain, "seq": cmd_seq}[a.cmd](a)
+         "loopgain": cmd_loopgain, "seq": cmd_seq, "thdn": cmd_thdn}[a.cmd](a)
     except MeasureError as e:
         print("measure.py: %s" % e, file=sys.stderr)
         return 2

@@ -1,13 +1,20 @@
 #!/usr/bin/env python3
+# -----------------------------------------------------------------------------------------------------------------
+# plots.py: the datasheet's plots from sign-off runs
+# -----------------------------------------------------------------------------------------------------------------
 """Draws the README's plots from a finished `signoff run` (build/signoff/jurlo/spec/...), into docs/plots/.
 Generated files: rerun this script (`make plots` after `signoff run`) rather than editing the PNGs.
 
   psrr_corners.png  PSRR at 20 kHz per corner and mismatch sample, against the 70 dB limit and the 79 dB stretch
   power_tt.png      the differential bridge output averaged over each carrier period, against 4 x the input,
                     over the 50 us window of the power bench at tt (0.5 W into 8 ohm + 44 uH)
-Usage: python3 tools/plots.py [RUN_DIR] [OUT_DIR]"""
+  efficiency_tt.png efficiency against output power at tt, from `make effcurve` (signoff/long/effcurve.toml)
+Usage: python3 tools/plots.py [RUN_DIR] [OUT_DIR]
+       python3 tools/plots.py effcurve [VALUES_CSV] [OUT_DIR]   (default build/effcurve/spec/values.csv)"""
+import csv
 import os
 import sys
+import tomllib
 
 import matplotlib
 matplotlib.use("Agg")
@@ -71,8 +78,60 @@ def power_tt(spec, out):
     fig.savefig(os.path.join(out, "power_tt.png"))
 
 
+def effcurve(values, out, config):
+    """Efficiency against output power from the rows pout_curve, efficiency_curve and gain_curve of values.csv;
+    refuses a run that lacks any level of the configuration's rows or has a figure that is not a number."""
+    with open(config, "rb") as f:
+        rows = {r["name"]: r for r in tomllib.load(f)["spec"]}
+    levels = rows["efficiency_curve"]["at"]["vinpk"]
+    got = {}
+    try:
+        with open(values) as f:
+            for r in csv.DictReader(f):
+                if r["row"] in ("pout_curve", "efficiency_curve", "gain_curve"):
+                    got[(r["row"], r["where"])] = r["value"]
+    except OSError as e:
+        raise SystemExit("effcurve: %s" % e)
+    pts = []
+    for v in levels:
+        where = "tt vinpk=%g" % v
+        try:
+            names = ("pout_curve", "efficiency_curve", "gain_curve")
+            pts.append((v,) + tuple(float(got[(n, where)]) for n in names))
+        except (KeyError, ValueError):
+            raise SystemExit("effcurve: %s has no number for every row at %s" % (values, where))
+    print("vinpk_v  pout_w   eff_pct  gain_db")
+    for p in pts:
+        print("%-8g %-8.5f %-8.3f %.4f" % p)
+    fig, ax = plt.subplots(figsize=(6.0, 4.0), dpi=100)
+    ax.plot([p[1] for p in pts], [p[2] for p in pts], color="#4477aa", marker="o", ms=5)
+    for p in pts:
+        ax.annotate("%.1f %%" % p[2], (p[1], p[2]), textcoords="offset points", xytext=(6, -12), fontsize=7)
+    ax.plot([0.5], [75], color="#cc3311", marker="^", ms=7, ls="none", label="limit at 0.5 W: at least 75 %")
+    ax.set_xscale("log")
+    ticks = [0.02, 0.05, 0.1, 0.2, 0.5]
+    ax.set_xticks(ticks, ["%g" % v for v in ticks])
+    ax.minorticks_off()
+    ax.set_xlim(0.02, 0.8)
+    ax.set_xlabel("output power into 8 ohm (W)")
+    ax.set_ylabel("efficiency, both supplies (%)")
+    ax.set_ylim(0, 100)
+    ax.grid(True, which="both", lw=0.3, color="#cccccc")
+    ax.legend(fontsize=7, loc="lower right")
+    ax.set_title("Efficiency against output power at 20 kHz, tt, transistors", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "efficiency_tt.png"), metadata={"Software": "tools/plots.py effcurve"})
+
+
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    if len(sys.argv) > 1 and sys.argv[1] == "effcurve":
+        values = os.path.join(root, "build", "effcurve", "spec", "values.csv")
+        values = sys.argv[2] if len(sys.argv) > 2 else values
+        out = sys.argv[3] if len(sys.argv) > 3 else os.path.join(root, "docs", "plots")
+        os.makedirs(out, exist_ok=True)
+        effcurve(values, out, os.path.join(root, "signoff", "long", "effcurve.toml"))
+        return
     run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "build", "signoff", "jurlo")
     out = sys.argv[2] if len(sys.argv) > 2 else os.path.join(root, "docs", "plots")
     os.makedirs(out, exist_ok=True)
