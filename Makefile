@@ -14,6 +14,7 @@
 #   make effcurve  efficiency against output power at tt, four levels to 0.5 W, and its plot (25 minutes, 4 cores)
 #   make curves the model's PSRR against frequency and THD+N against power and frequency at tt, and their plots
 #   make plots  redraws docs/plots/ from the last `signoff run` (needs matplotlib)
+#   make datasheet RUN=NAME ABOUT='...'  docs/datasheet.md's tables from the last `signoff run` of both configurations
 #   make tables regenerates the gm/ID and delay tables in sizing/ (about 1.5 minutes on 3 cores)
 #   make cases  regenerates the synthetic records in tests/cases/
 PYTHON  ?= python3
@@ -116,6 +117,10 @@ effcurve: setup all
 	  --out build/effcurve || st=$$?; if [ $$st -gt 1 ]; then echo "effcurve: signoff sim exited $$st"; exit $$st; fi
 	$(PYTHON) tools/plots.py effcurve build/effcurve/spec/values.csv docs/plots
 
+datasheet:
+	@test -n "$(RUN)" -a -n "$(ABOUT)" || { echo "datasheet: give RUN=NAME ABOUT='what the run was'" >&2; exit 1; }
+	$(PYTHON) tools/datasheet.py --run "$(RUN)" --run-about "$(ABOUT)"
+
 budget:
 	$(PYTHON) tools/budget.py table build/signoff/jurlo/spec/values.csv
 
@@ -131,4 +136,4 @@ cases:
 clean:
 	rm -rf build
 
-.PHONY: all setup model curves sim test blocks psrr-div20 mc loopgain duty effcurve budget plots tables cases clean
+.PHONY: all setup model curves datasheet sim test blocks psrr-div20 mc loopgain duty effcurve budget plots tables cases clean

@@ -123,8 +123,64 @@ def effcurve(values, out, config):
     fig.savefig(os.path.join(out, "efficiency_tt.png"), metadata={"Software": "tools/plots.py effcurve"})
 
 
+def read_table(path, cols):
+    """Columns of a `name,value` table written by tools/model_curves.py; refuses a missing column or number."""
+    try:
+        with open(path) as f:
+            rows = list(csv.DictReader(f))
+        return [[float(r[c]) for r in rows] for c in cols]
+    except (OSError, KeyError, ValueError, TypeError) as e:
+        raise SystemExit("curves: %s: %s" % (path, e))
+
+
+def curves(d, out):
+    """The model's PSRR against frequency and THD+N against power and frequency (tools/model_curves.py)."""
+    f, psrr, floor = read_table(os.path.join(d, "psrr_freq.csv"), ("freq_hz", "psrr_db", "floor_db"))
+    fig, ax = plt.subplots(figsize=(6.0, 4.0), dpi=100)
+    ax.semilogx(f, psrr, color="#4477aa", marker="o", ms=4, label="PSRR, 200 mVpp on PVDD")
+    ax.semilogx(f, floor, color="#999999", ls="--", lw=0.8, label="record floor (2f, 3f bins)")
+    ax.plot([20e3], [70], color="#cc3311", marker="^", ms=7, ls="none", label="limit at 20 kHz: 70 dB")
+    ax.plot([216.92], [100], color="#ee7733", marker="v", ms=7, ls="none", label="stretch at 217 Hz: 100 dB")
+    ax.set_xlabel("ripple frequency (Hz)")
+    ax.set_ylabel("PSRR (dB)")
+    ax.grid(True, which="both", lw=0.3, color="#cccccc")
+    ax.legend(fontsize=7, loc="lower left")
+    ax.set_title("PSRR against frequency, tt, model (noise off)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "psrr_freq.png"), metadata={"Software": "tools/plots.py curves"})
+    p, thdn, thd = read_table(os.path.join(d, "thdn_power.csv"), ("pout_w", "thdn_db", "thd_db"))
+    fig, ax = plt.subplots(figsize=(6.0, 4.0), dpi=100)
+    ax.semilogx(p, thdn, color="#4477aa", marker="o", ms=4, label="THD+N (with the model's noise estimate)")
+    ax.semilogx(p, thd, color="#999999", ls="--", lw=0.8, label="THD")
+    ax.plot([0.5], [-70], color="#cc3311", marker="v", ms=7, ls="none", label="limit at 0.5 W: -70 dB")
+    ax.set_xlabel("output power into 8 ohm (W)")
+    ax.set_ylabel("THD+N in 20 kHz (dB)")
+    ax.grid(True, which="both", lw=0.3, color="#cccccc")
+    ax.legend(fontsize=7, loc="upper right")
+    ax.set_title("THD+N at 1 kHz against output power, tt, model", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "thdn_power.png"), metadata={"Software": "tools/plots.py curves"})
+    f, p, thdn, thd = read_table(os.path.join(d, "thdn_freq.csv"), ("freq_hz", "pout_w", "thdn_db", "thd_db"))
+    fig, ax = plt.subplots(figsize=(6.0, 4.0), dpi=100)
+    ax.semilogx(f, thdn, color="#4477aa", marker="o", ms=4, label="THD+N (with the model's noise estimate)")
+    ax.semilogx(f, thd, color="#999999", ls="--", lw=0.8, label="THD")
+    ax.set_xlabel("tone frequency (Hz)")
+    ax.set_ylabel("THD+N in 20 kHz (dB)")
+    ax.grid(True, which="both", lw=0.3, color="#cccccc")
+    ax.legend(fontsize=7, loc="upper left")
+    ax.set_title("THD+N at 0.5 W against frequency, tt, model", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "thdn_freq.png"), metadata={"Software": "tools/plots.py curves"})
+
+
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    if len(sys.argv) > 1 and sys.argv[1] == "curves":
+        d = sys.argv[2] if len(sys.argv) > 2 else os.path.join(root, "build", "curves")
+        out = sys.argv[3] if len(sys.argv) > 3 else os.path.join(root, "docs", "plots")
+        os.makedirs(out, exist_ok=True)
+        curves(d, out)
+        return
     if len(sys.argv) > 1 and sys.argv[1] == "effcurve":
         values = os.path.join(root, "build", "effcurve", "spec", "values.csv")
         values = sys.argv[2] if len(sys.argv) > 2 else values
