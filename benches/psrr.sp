@@ -44,6 +44,9 @@ let trid = v(xdut.trip)-v(xdut.trin)
 meas tran tri_dmean avg trid from=24.52381u to=25u
 let tri_dmean_mv = abs(tri_dmean)*1000
 echo "tri_dmean_mv = $&tri_dmean_mv"
+* one device's drawn value, as the model's mismatch deck reads it at the same seed (second review, case 4)
+let probe_rsp1_ohm = @r.xdut.xfbc.xrsp1.rbody[resistance]
+echo "probe_rsp1_ohm = $&probe_rsp1_ohm"
 set wr_singlescale
 set wr_vecnames
 wrdata psrr.dat v(outp) v(outn) v(pvdd_src) v(xdut.choplv)

@@ -4,7 +4,7 @@
 // Sides a and b are the X nodes: R_IN a/b from the inputs through CH_in, R_FB a/b from the sense lines through CH_fb.
 // CH_vir maps X a/b onto A1's inputs S_P/S_N, straight or crossed; A1 integrates on C1 (S_P to O1P, S_N to O1N).
 //   CH_in  straight: S1 INP->a, S2 INN->b     crossed: S3 INP->b, S4 INN->a
-//   CH_fb  straight: G1 OUTP->a, G2 OUTN->b   crossed: G3 OUTN->a, G4 OUTP->b
+//   CH_fb  straight: G3 OUTN->a, G4 OUTP->b   crossed: G1 OUTP->a, G2 OUTN->b  (cells/fb_chopper.spice)
 // Each side is a Thevenin source (V, G) averaged over the step with the choppers' crossed shares w_in, w_fb:
 //   G_a = sum w_k / R_k,   V_a = sum (w_k / R_k) v_k / G_a
 // A1 (fully differential, O1_d = -A(s) (S_d + e), A(s) = a0 / (1 + s a0 / wu)):
@@ -46,10 +46,10 @@ module a1_core #(
     g_s4 = w_in / (rs + ron_in(v_inn, chin_d4) + rin_a);
     g_s2 = (1.0 - w_in) / (rs + ron_in(v_inn, chin_d2) + rin_b);
     g_s3 = w_in / (rs + ron_in(v_inp, chin_d3) + rin_b);
-    g_g1 = (1.0 - w_fb) / (rsense_p + chfb_ron + chfb_d1 + rfb_a);
-    g_g3 = w_fb / (rsense_n + chfb_ron + chfb_d3 + rfb_a);
-    g_g2 = (1.0 - w_fb) / (rsense_n + chfb_ron + chfb_d2 + rfb_b);
-    g_g4 = w_fb / (rsense_p + chfb_ron + chfb_d4 + rfb_b);
+    g_g3 = (1.0 - w_fb) / (rsense_n + chfb_ron + chfb_d3 + rfb_a);
+    g_g1 = w_fb / (rsense_p + chfb_ron + chfb_d1 + rfb_a);
+    g_g4 = (1.0 - w_fb) / (rsense_p + chfb_ron + chfb_d4 + rfb_b);
+    g_g2 = w_fb / (rsense_n + chfb_ron + chfb_d2 + rfb_b);
     g_a = g_s1 + g_s4 + g_g1 + g_g3;
     g_b = g_s2 + g_s3 + g_g2 + g_g4;
     v_a = (g_s1 * v_inp + g_s4 * v_inn + g_g1 * v_ops + g_g3 * v_ons) / g_a;

@@ -1,9 +1,9 @@
 // ---------------------------------------------------------------------------------------------------------------
 // bridge_leg.sv: one H-bridge leg with dead time and body diodes, real-number
 // ---------------------------------------------------------------------------------------------------------------
-// A command edge at t_cmd turns the conducting device off at t_cmd + td - dead/2 and the other on at
-// t_cmd + td + dead/2 (td: td_r to a high output, td_f to a low one, PWM to the output's mid-swing). In the dead
-// time a body diode carries the coil's current: the output sits vd below PGND if the current flows out of the leg,
+// A command edge at t_cmd turns the conducting device off at t_cmd + toff and the other on at t_cmd + ton (each
+// direction its own, from the block's gate timing: the dead time is ton - toff). In the dead time a body diode
+// carries the coil's current: the output sits vd below PGND if the current flows out of the leg,
 // vd above PVDD if it flows in. Each state's voltage is weighed by its time inside the step.
 //   high: v_pv - i_out ron_p    low: v_pg - i_out ron_n
 module bridge_leg #(
@@ -13,7 +13,7 @@ module bridge_leg #(
     input  real  t,
     input  logic cmd,            // 1: high side on
     input  real  t_cmd,          // time of the latest command edge
-    input  real  td_r, td_f, dead, ron_p, ron_n, vd,
+    input  real  toff_r, ton_r, toff_f, ton_f, ron_p, ron_n, vd,
     input  real  i_out,          // current out of the leg into the load, at the step's start
     input  real  v_pv, v_pg,     // supply pins inside their routing resistance
     output real  v_avg,          // the output's average over the step
@@ -38,17 +38,18 @@ module bridge_leg #(
   endfunction
 
   always @(posedge tick) begin
-    automatic real tc = t, acc = 0.0, apv = 0.0, apg = 0.0, seg, td, t_off, t_last;
+    automatic real tc = t, acc = 0.0, apv = 0.0, apg = 0.0, seg, t_off, t_on, t_last;
     automatic int  s = st, h = qh, n = qn;
     // queue the new command's two transitions, never before what is queued
     if (cmd != cmd_q) begin
-      td = cmd ? td_r : td_f;
       t_last = (n > 0) ? qt[(h + n - 1) % QN] : t;
-      t_off = t_cmd + td - 0.5 * dead;
+      t_off = t_cmd + (cmd ? toff_r : toff_f);
+      t_on = t_cmd + (cmd ? ton_r : ton_f);
       if (t_off < t_last) t_off = t_last;
+      if (t_on < t_off) t_on = t_off;
       if (n <= QN - 2) begin
         qt[(h + n) % QN] = t_off;            qs[(h + n) % QN] = DEAD;
-        qt[(h + n + 1) % QN] = t_off + dead; qs[(h + n + 1) % QN] = cmd ? HIGH : LOW;
+        qt[(h + n + 1) % QN] = t_on;         qs[(h + n + 1) % QN] = cmd ? HIGH : LOW;
         n = n + 2;
       end else $fatal(1, "bridge_leg: transition queue full");
     end

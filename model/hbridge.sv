@@ -13,7 +13,7 @@ module hbridge #(
     input  logic en,
     input  logic pwm,
     input  real  t_pwm,                 // time of the latest PWM edge
-    input  real  td_r, td_f, dead, ron_p, ron_n, vd, skew_n,
+    input  real  toff_r, ton_r, toff_f, ton_f, ron_p, ron_n, vd, skew_n,
     input  real  pvdd_src, rpv, rpg, rload, lload,
     output real  v_outp, v_outn,        // step averages
     output real  i_load,                // from OUTP through the speaker to OUTN
@@ -33,12 +33,12 @@ module hbridge #(
   end
 
   bridge_leg #(.DT(DT)) u_legp (
-      .tick(tick), .t(t), .cmd(en & pwm), .t_cmd(tc_p), .td_r(td_r), .td_f(td_f), .dead(dead),
+      .tick(tick), .t(t), .cmd(en & pwm), .t_cmd(tc_p), .toff_r(toff_r), .ton_r(ton_r), .toff_f(toff_f), .ton_f(ton_f),
       .ron_p(ron_p), .ron_n(ron_n), .vd(vd), .i_out(i), .v_pv(v_pv), .v_pg(v_pg),
       .v_avg(v_outp), .f_pv(fpv_p), .f_pg(fpg_p));
 
   bridge_leg #(.DT(DT)) u_legn (
-      .tick(tick), .t(t), .cmd(en & ~pwm), .t_cmd(tc_n), .td_r(td_r), .td_f(td_f), .dead(dead),
+      .tick(tick), .t(t), .cmd(en & ~pwm), .t_cmd(tc_n), .toff_r(toff_r), .ton_r(ton_r), .toff_f(toff_f), .ton_f(ton_f),
       .ron_p(ron_p), .ron_n(ron_n), .vd(vd), .i_out(-i), .v_pv(v_pv), .v_pg(v_pg),
       .v_avg(v_outn), .f_pv(fpv_n), .f_pg(fpg_n));
 

@@ -27,8 +27,8 @@ module jurlo_model #(
   real c1, a1_a0, a1_gbw, a1_cmrr_db, a1_vos, vscm0, o1_max;
   real r2, c2, rz, a2_a0, a2_gbw, o2_max;
   real tri_pk, tri_mean, tri_tau;
-  real cmp_td, cmp_hys;
-  real hb_td_r, hb_td_f, hb_dead, hb_ron_p, hb_ron_n, hb_vd, hb_skew_n;
+  real cmp_td, cmp_hys, cmp_vos;
+  real hb_toff_r, hb_ton_r, hb_toff_f, hb_ton_f, hb_ron_p, hb_ron_n, hb_vd, hb_skew_n;
   real lv_td, skew_r, skew_f;
   real a1_en;
 
@@ -51,8 +51,9 @@ module jurlo_model #(
     r2 = arg("r2");  c2 = arg("c2");  rz = arg("rz");  a2_a0 = arg("a2_a0");  a2_gbw = arg("a2_gbw");
     o2_max = arg("o2_max");
     tri_pk = arg("tri_pk");  tri_mean = arg("tri_mean");  tri_tau = arg("tri_tau");
-    cmp_td = arg("cmp_td");  cmp_hys = arg("cmp_hys");
-    hb_td_r = arg("hb_td_r");  hb_td_f = arg("hb_td_f");  hb_dead = arg("hb_dead");
+    cmp_td = arg("cmp_td");  cmp_hys = arg("cmp_hys");  cmp_vos = arg("cmp_vos");
+    hb_toff_r = arg("hb_toff_r");  hb_ton_r = arg("hb_ton_r");  hb_toff_f = arg("hb_toff_f");
+    hb_ton_f = arg("hb_ton_f");
     hb_ron_p = arg("hb_ron_p");  hb_ron_n = arg("hb_ron_n");  hb_vd = arg("hb_vd");  hb_skew_n = arg("hb_skew_n");
     lv_td = arg("lv_td");  skew_r = arg("skew_r");  skew_f = arg("skew_f");
     a1_en = arg("a1_en");
@@ -93,10 +94,11 @@ module jurlo_model #(
       .tick(tick), .clk(clk), .rst_n(rst_n), .pk(tri_pk), .tau(tri_tau), .mean(tri_mean), .tri_d(tri_d));
 
   comparator #(.DT(DT)) u_cmp (
-      .tick(tick), .t(t), .o2_d(o2_d), .tri_d(tri_d), .td(cmp_td), .hys(cmp_hys), .pwm(pwm), .t_edge(t_pwm));
+      .tick(tick), .t(t), .o2_d(o2_d), .tri_d(tri_d), .td(cmp_td), .hys(cmp_hys), .vos(cmp_vos), .pwm(pwm), .t_edge(t_pwm));
 
   hbridge #(.DT(DT)) u_hb (
-      .tick(tick), .t(t), .en(en), .pwm(pwm), .t_pwm(t_pwm), .td_r(hb_td_r), .td_f(hb_td_f), .dead(hb_dead),
+      .tick(tick), .t(t), .en(en), .pwm(pwm), .t_pwm(t_pwm), .toff_r(hb_toff_r), .ton_r(hb_ton_r), .toff_f(hb_toff_f),
+      .ton_f(hb_ton_f),
       .ron_p(hb_ron_p), .ron_n(hb_ron_n), .vd(hb_vd), .skew_n(hb_skew_n), .pvdd_src(pvdd_src), .rpv(rpv),
       .rpg(rpg), .rload(rload), .lload(lload), .v_outp(v_outp), .v_outn(v_outn), .i_load(i_load),
       .i_pvdd(i_pvdd));

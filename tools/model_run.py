@@ -7,8 +7,8 @@ tools/model_params.py, measures its records with tools/measure.py, and prints th
 
   model_run.py --params P1 [P2 ...] --dir DIR [--model EXE] [--only psrr20k,psrr217,thdn,div20]
 
-With several parameter files (the kit's mismatch drawn at several fixed seeds), each figure is the worst over them,
-and the draw it came from is printed. Records:
+With several parameter files (the kit's mismatch drawn at several fixed seeds: params_N.txt for seed N), each
+figure is the worst over them, and the seed of the draw it came from is printed (NAME_draw; 0: no mismatch). Records:
   psrr20k  inputs shorted, 200 mVpp at 20 kHz on PVDD, 50 us after 25 us (as benches/psrr.sp): psrr_20k_db
   psrr217  the same at 100 kHz / 461 = 216.92 Hz (whole periods of tone, chop and carrier), one tone period
            after 25 us: psrr_217_db
@@ -144,7 +144,9 @@ def main(argv=None):
         if w is None or (value < w[0] if lower_is_worse else value > w[0]):
             worst[name] = (value, draw, extra or {})
 
-    for i, path in enumerate(a.params, 1):
+    for path in a.params:
+        m = re.search(r"_(\d+)\.txt$", path)
+        i = int(m.group(1)) if m else 0
         cargs = circuit_args(read_params(path), a.pvdd, a.vdd)
         if "psrr20k" in only:
             m = psrr_record(a.model, cargs, a.dir, "psrr20k", 20e3, 25e-6, 75e-6, FCHOP, a.pvdd)
