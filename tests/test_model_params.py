@@ -105,3 +105,19 @@ def test_refuses_to_run_outside_signoff(tmp_path):
     assert r.returncode != 0
     assert "SIGNOFF_HEADER is not set" in r.stderr
     assert not out.exists()
+
+
+def test_operating_point_by_a_later_stepping_is_kept():
+    """A dynamic gmin stepping that failed is no failure where true gmin stepping then completed; a point that no
+    stepping found, or that needed the transient fallback, voids the run."""
+    ok = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+          "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    assert mp.bad_lines(ok) == []
+    failed = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+              "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+              "Note: Starting source stepping\nWarning: source stepping failed\n")
+    assert len(mp.bad_lines(failed)) == 3
+    fallback = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+                "Note: Transient op started\n")
+    assert mp.bad_lines(fallback)

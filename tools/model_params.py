@@ -106,9 +106,30 @@ def number(s, what):
     return v
 
 
+STEP_FAILED = re.compile(r"^\s*warning: (dynamic|true) gmin stepping failed", re.I)
+STEP_DONE = re.compile(r"^\s*note: (true gmin|source|gmin) stepping completed", re.I)
+OP_START = re.compile(r"^\s*note: starting dynamic gmin stepping", re.I)
+
+
 def bad_lines(text):
-    """The lines of an ngspice log that void its run."""
-    return [line for line in text.splitlines() if BAD.search(line) and not TITLE.match(line)]
+    """The lines of an ngspice log that void its run. A gmin stepping that failed is not one where a later method
+    of the same operating point completed (ngspice's own sequence: dynamic gmin, true gmin, source stepping);
+    the transient fallback is."""
+    lines = text.splitlines()
+    bad = []
+    for i, line in enumerate(lines):
+        if not BAD.search(line) or TITLE.match(line):
+            continue
+        if STEP_FAILED.match(line):
+            rest = []
+            for later in lines[i + 1:]:
+                if OP_START.match(later):
+                    break
+                rest.append(later)
+            if any(STEP_DONE.match(x) for x in rest) and not any(re.search("transient op", x, re.I) for x in rest):
+                continue
+        bad.append(line)
+    return bad
 
 
 def read_figures(text):

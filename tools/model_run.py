@@ -14,7 +14,8 @@ figure is the worst over them, and the seed of the draw it came from is printed 
            after 25 us: psrr_217_db
   div20    DIV20 = 1, 20 kHz ripple, 200 us after 25 us (4 tone, 21 chop, 420 carrier periods): psrr_20k_div20_db
   thdn     1 kHz at 0.5 W in the 8 ohm (the level found by a second run scaled from the first), THD+N in 20 kHz over
-           4 ms after 100 us: thdn_db, with the model's noise estimate
+           4 ms after 100 us: thdn_db, with the model's noise estimate; and the closed-loop gain there, gain_1k_db
+           (its worst draw the one farthest from 12.04 dB)
 The PSRR records run with the model's noise off, as the transistor transients are noiseless: their floor_db
 (the 2f and 3f bins) is printed beside each figure. Exit status non-zero when the model or a measurement fails.
 """
@@ -139,9 +140,14 @@ def main(argv=None):
     os.makedirs(a.dir, exist_ok=True)
     worst = {}
 
-    def keep(name, value, draw, lower_is_worse, extra=None):
+    def keep(name, value, draw, lower_is_worse, extra=None, centre=None):
+        """The worst draw: the lowest, the highest, or (with centre) the farthest from centre."""
         w = worst.get(name)
-        if w is None or (value < w[0] if lower_is_worse else value > w[0]):
+        if centre is not None:
+            worse = w is None or abs(value - centre) > abs(w[0] - centre)
+        else:
+            worse = w is None or (value < w[0] if lower_is_worse else value > w[0])
+        if worse:
             worst[name] = (value, draw, extra or {})
 
     for path in a.params:
@@ -160,8 +166,8 @@ def main(argv=None):
             keep("psrr_20k_div20_db", m["psrr_db"], i, True, {"psrr_20k_div20_floor_db": m["floor_db"]})
         if "thdn" in only:
             m = thdn_record(a.model, cargs, a.dir, a.pvdd, a.seed)
-            keep("thdn_db", m["thdn_db"], i, False,
-                 {"thd_db": m["thd_db"], "thdn_pout_w": m["pout_w"], "thdn_gain_db": m["gain_db"]})
+            keep("thdn_db", m["thdn_db"], i, False, {"thd_db": m["thd_db"], "thdn_pout_w": m["pout_w"]})
+            keep("gain_1k_db", m["gain_db"], i, None, centre=20 * math.log10(4.0))
     for name, (value, draw, extra) in sorted(worst.items()):
         print("%s = %.3f" % (name, value))
         for k, v in extra.items():

@@ -7,13 +7,16 @@ is second order with AD-mode PWM at 2.1 MHz, and its main figure is a power-supp
 (100 kHz), on alternate carrier peaks, after "A Chopper Class-D Amplifier for PSRR Improvement Over the Entire
 Audio Band" (IEEE JSSC, 2022), sections II to IV.
 
-This is the second cut: every analog block as hand-sized transistors at the five corners of the locked limits,
-A1's core drawn (layout/a1_core.tcl) and simulated from its extracted layout in every whole-circuit bench, the
-chopping-clock logic as synthesisable SystemVerilog run inside the transistor simulation, the error budget
-(tools/budget.py) with its block rows, and the design reviews' cases as project rows. The real-number model, the
-logic's own bench and flow, and the datasheet are later work; signoff/pending lists all of it, and every unmet row.
+Built so far: every analog block as hand-sized transistors at the five corners of the locked limits, A1's core
+drawn (layout/a1_core.tcl) and simulated from its extracted layout in every whole-circuit bench, the
+chopping-clock logic as synthesisable SystemVerilog run inside the transistor simulation, with its own bench, reset
+test and OpenROAD flow, a real-number model of the whole amplifier under Verilator (model/) whose parameters come
+from block simulations at each corner, the error budget (tools/budget.py) with its block rows, and the design
+reviews' cases as project rows. docs/datasheet.md gives every row's figure with its source; signoff/pending lists
+every unmet row and what is not built yet.
 
-Pins: `jurlo INP INN CLK RST_N DIV20 OUTP OUTN AVDD AGND PVDD PGND`. CLK is 2.1 MHz at AVDD swing with a duty of
+Pins: `jurlo INP INN CLK RST_N DIV20 OUTP OUTN AVDD AGND PVDD PGND`. DIV20 (divide-by-20 for test) has a pull-down
+(~0.3 Mohm): left floating it reads 0. CLK is 2.1 MHz at AVDD swing with a duty of
 50 +- 0.1 % (the carrier turns a duty error into an offset of ~19 mV per 0.1 %: review D13, open).
 
 ## Block diagram
@@ -55,6 +58,12 @@ Every figure below comes from one run, named in the last column:
   `signoff sim signoff/jurlo.toml BENCH` at commit 3450427 (the same circuits; `.option klu` in the whole-circuit
   decks). **A1**: `signoff run signoff/a1.toml` at commit a57ab5e: SIGNOFF PASS.
 - **S2**: the first cut's `signoff run` (commit c49ca7e, four corners, A1 schematic), for the plots below.
+- **M1**: `signoff sim signoff/jurlo.toml model --corner tt` at commit facea30, 2026-12-23: the model with its
+  parameters from the block decks at tt, nominal (with mismatch drawn at seeds 1 and 2 by the bench) and at the
+  samples 1 and 2. **L1**: `signoff sim signoff/jurlo.toml logic` and `... flow` at commit facea30.
+  **E1**: `make effcurve` at commit 4ce02ae with benches/power.sp's input level as a parameter (four transistor
+  runs at tt). **C1**: the curves of the model at tt (`make curves`, draw 1 of M1's nominal run).
+  Every corner's figures are in docs/datasheet.md, from the sign-off run named there.
 
 Every PSRR figure but two (ss_cold and ss_hot sample 2, 11 and 13 dB above their floors) sits within 10 dB of its
 record's floor (the 40 and 60 kHz bins, printed as floor_db): those bound the PSRR rather than measure it (review
@@ -77,10 +86,20 @@ The specification's rows (signoff/jurlo.limits.toml):
 | phase margin, A2 in place | >= 45 deg | 89.5 to 102.3 deg | ff_hot | S3 | met |
 | phase margin, PWM loop (stand-in) | >= 45 deg | 63.1 to 70.7 deg (unity gain 349.7 to 418.7 kHz) | ff_hot | S3 | met |
 | bias start-up after 1 us and 1 ms ramps | <= 5 % | 0.045 to 0.111 % | tt | S3 | met |
-| THD+N at 1 kHz; PSRR at 217 Hz; model against transistors | | | | | not built (the model) |
-| logic bench, reset test, flow | | | | | not built |
+| THD+N at 1 kHz and 0.5 W, 20 kHz band (model, with its noise estimate) | <= -70 dB | -84.75 dB (worst of two mismatch draws) | tt | M1 | met |
+| PSRR at 217 Hz, stretch (model) | >= 100 dB | 93.10 dB (worst of two mismatch draws, floor 156.8 dB) | tt | M1 | missed (stretch) |
+| model against transistors, PSRR at 20 kHz, tt, mean of seeds 1 and 2 | within 3 dB | model 94.46 dB (95.85 / 93.06) against the transistors' 79.8 dB (S3), which bounds rather than measures | tt | M1, S3 | unmet, listed |
+| logic: self-checking bench around the model's carrier / Icarus reset test | 0 failures / 0 unknown outputs | 0 of 14544 checks / 0 | | L1 | met |
+| stock OpenROAD flow of chop_clock (sky130hd, slow and fast, 5 % derate) | 0 violations, slack >= 0 | 0; setup +4.315 ns, hold +0.104 ns | | L1 | met |
 
 ![A1's core as drawn](docs/plots/a1_layout.png)
+
+Efficiency against output power at tt (run E1, transistors) and the model's PSRR against frequency and THD+N
+against output power and frequency at tt (run C1):
+![Efficiency against output power](docs/plots/efficiency_tt.png)
+![PSRR against frequency, model](docs/plots/psrr_freq.png)
+![THD+N against output power, model](docs/plots/thdn_power.png)
+![THD+N against frequency, model](docs/plots/thdn_freq.png)
 
 Plots of the first cut (run S2; `make plots` redraws them from the last `signoff run`):
 ![PSRR per corner and seed](docs/plots/psrr_corners.png)
@@ -114,13 +133,17 @@ The project's rows for the design reviews' findings (docs/review.md has every ca
     make sim     # the whole circuit at tt: gain, efficiency and PSRR, with their figures (about an hour)
     make test    # pytest, then `signoff run` on each configuration under signoff/, the budget table, signoff/pending
 
-`make` builds what the benches need (the chop_clock RTL compiled for d_cosim, A1's layout by Magic into
-build/layout/). `make blocks` runs the block benches (benches/blk/), `make psrr-div20` the DIV20 PSRR record,
+Both first run `make setup`: it checks the tools and installs the Python modules the project imports (numpy,
+pytest, matplotlib) with pip where they are missing. `make` builds what the benches need (the chop_clock RTL
+compiled for d_cosim, the model under Verilator into build/model/, A1's layout by Magic into build/layout/).
+`make curves` sweeps the model at tt (PSRR against frequency, THD+N against power and frequency) and draws its
+plots, `make effcurve` runs the transistor efficiency curve at tt (four runs, about 25 minutes on 4 cores), `make
+datasheet RUN=... ABOUT=...` writes docs/datasheet.md's tables from the last `signoff run`. `make blocks` runs the block benches (benches/blk/), `make psrr-div20` the DIV20 PSRR record,
 `make loopgain` the PWM loop's gain in a whole-circuit transient (review D4), `make mc` PSRR at tt over 10 seeds,
 `make budget` the error budget beside the last sign-off run's PSRR, `make tables` the sizing tables.
 
 Jurlo needs the `signoff` command, the project's sign-off, besides ngspice 45 with d_cosim, Icarus Verilog,
-Yosys, Magic, KLayout and netgen with the sky130A kit under $PDK_ROOT. The last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+Verilator, Yosys, OpenROAD-flow-scripts (under /opt/orfs), Magic, KLayout and netgen with the sky130A kit under $PDK_ROOT. The last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list (signoff/pending), which CI prints.
 
 ## Where things are
@@ -130,14 +153,20 @@ everything that failed is on the pending list (signoff/pending), which CI prints
   delays; made by sizing/tables.py from the decks beside it).
 - benches/: the sign-off benches (plain ngspice decks): psrr, power, idle, skew, loops, startup, lsflip, and
   psrr_div20 (recorded, no limit); benches/blk/: the block benches.
-- rtl/chop_clock.sv and its short Icarus test tests/rtl/tb_chop_clock.sv.
-- tools/measure.py: coherent single-bin DFT on the simulator's own time points, PSRR, gain, efficiency, the least
-  chop-to-edge time and missed level-shifter edges; tested on synthetic records (tests/make_cases.py writes them
+- rtl/chop_clock.sv and its short Icarus test tests/rtl/tb_chop_clock.sv; benches/logic/ its self-checking bench
+  around the model's carrier (Verilator) and its reset test (Icarus); flow/ its stock OpenROAD flow (one script).
+- model/: the real-number model, one module a block (a1_core, a2, carrier, comparator, hbridge with bridge_leg,
+  fb_chopper, chop_phase, noise) wired by jurlo_model.sv, with rtl/chop_clock.sv itself for the chop, and its bench
+  tb_model.sv; tools/model_params.py takes its parameters from the block decks of benches/model/ at the run's
+  corner, tools/model_run.py runs and measures it (bench `model`, signoff/inc/model.toml), tools/model_curves.py
+  sweeps it.
+- tools/measure.py: coherent single-bin DFT on the simulator's own time points, PSRR, THD+N, gain, efficiency, the
+  least chop-to-edge time and missed level-shifter edges; tested on synthetic records (tests/make_cases.py writes them
   into tests/cases/).
 - layout/a1_core.tcl: A1's core drawn by one Magic script; signoff/a1.toml its DRC, LVS, extraction and row.
 - signoff/jurlo.toml (includes the locked signoff/jurlo.limits.toml and the project's rows in signoff/inc/),
   signoff/long/ (the D4 loop-gain rows, `make loopgain`), signoff/pending.
 - tools/budget.py: the PSRR error budget (tested against the review's hand values, tests/test_budget.py); it writes
   signoff/inc/budget.toml's limits.
-- docs/: review.md (the design review's findings and what shows each handled), failures.md (each design failure,
+- docs/datasheet.md (its tables written by tools/datasheet.py from a sign-off run); docs/: review.md (the design review's findings and what shows each handled), failures.md (each design failure,
   its cause and fix), design.md (where the first cut departs from the plan), runtime.md (run times and CI time).

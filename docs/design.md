@@ -103,3 +103,47 @@ Runs named here are those of docs/review.md (S3, H, A1).
 - **The transient loop gain (D4)** is the one to trust: it reads 6-7 deg less margin than the stand-in (59.8 against
   66.6 deg at tt, 56.7 against 63.2 at ff_cold, H), which leaves out fb_chopper's sense RC (~3 deg) and the PWM's
   ripple and sampling phase; the loop gains agree within 1 dB at 410 kHz.
+
+## The model, the logic's bench and flow (issue 7)
+
+Runs named here are README.md's (M1, L1, E1, C1).
+
+- **The model (model/) is a discrete-time state model with sub-step edges.** A step is a 200th of the CLK period
+  (2.38 ns), so CLK's and CHOP's edges fall on step boundaries. Each block is a module that updates its state
+  once a step from the others' values at the step's start. The integrators take their fast OTA pole implicitly,
+  the load and the sense lines exactly. Crossings are placed inside their step: the comparator interpolates its
+  input, and each bridge leg keeps a queue of gate events and weighs each state's voltage by its time in the
+  step. The choppers work the same way, through their crossed share of the step. A 75 us record takes about
+  0.1 s of CPU; a model bench run, with its block decks, about 3.5 minutes of CPU (M1).
+- **What the model carries, and from where.** All of it comes from tools/model_params.py at the run's corner,
+  apart from the bench constants (100 ohm sources, 50 mohm supply routing, 8 ohm + 44 uH) and the output swings,
+  which are the plan's (A1 0.45 V and A2 0.25 V from the rails).
+  - Resistors and switches: R_IN, R_FB and the sense resistors per side and CH_in's and CH_fb's switch offsets,
+    drawn in psrr.sp's own netlist; CH_in's R(v) fit.
+  - Amplifiers: A1's gain in place, unity-gain frequency, chopped CMRR and offset (chopped by its own choppers);
+    A2's R2, C2, Rz, gain and unity-gain frequency.
+  - Carrier and comparator: the carrier's peak, mean and leak time constant; the comparator's delay from its trip
+    point, its hysteresis and its offset.
+  - Bridge: each direction's gate timing (turn-off, then turn-on; the dead time between them), on-resistances
+    and body-diode drop.
+  - Chop timing: CHOP to CH_vir's commutation (lv_td), and CH_fb's skew for each chop direction.
+  - Noise: the input-referred noise of the input network and A1, folded by A1's chopping (a1_en).
+- **What it leaves out.** CH_fb's on-resistance is one value for both output rails, so the feedback network's
+  own voltage dependence is not modelled. Each side's CH_vir resistance is neglected (it carries only C1's
+  current). A1's CMRR is one figure at 20 kHz, used at every frequency. The comparator's delay does not depend on
+  its overdrive. The output pads' 1 pF is left out.
+- **Noise is an estimate**, and only the THD+N records include it. ngspice's devices make no noise in a transient,
+  so the model adds a seeded white noise at its input, of density a1_en, from a .noise run of the input network
+  and A1. The PSRR records run with it off, like the transistor records they are compared with.
+- **The model's PSRR is not the transistors'.** At tt the model reads 95.9 / 93.1 dB (seeds 1 / 2). The
+  transistors read 79.8 / 79.8 dB (run S3), within 10 dB of their records' floor, which is the
+  solver's PWM edge placement (review D9). So the transistor figures bound PSRR, and the model does not carry
+  that cause; the goal psrr_20k_model_gap_db stays listed until the floor is fixed (the power-up issue). The
+  model's own floor (the 2f and 3f bins) is 112-157 dB.
+- **DIV20 has a pull-down at the pin** (~0.3 Mohm nfet, cells/jurlo.spice), so that the test pin reads 0 when
+  left open. The reset test drives DIV20 to 0, 1, X and Z: without the pull-down, an open pin gave X on CHOP
+  (docs/failures.md). The device is last in the cell, so the mismatch draws of every other device are unchanged.
+- **The flow times CLK at 380 ns** (2.63 MHz, 25 % past 2.1 MHz), with 2 ns of setup uncertainty, CHOP and EN into
+  1 pF within 10 ns of their CLK edge, and RST_N and DIV20 arriving 1-100 ns after CLK's rise. It uses the
+  sky130hd Liberty at ss_100C_1v60 and ff_n40C_1v95 (CORNERS = slow fast) with a 5 % derate in the SDC
+  (flow/chop_clock/). L1: routed with 0 violations, setup +4.315 ns, hold +0.104 ns.

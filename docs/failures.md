@@ -329,3 +329,35 @@ A2 CMFB failure below is not shown either.
   psrr --corner ss_cold` on a copy of the tree with the second cut's cells; both operating points without the
   transient fallback): sample 1 still misses 89 dB, and both PSRR figures sit within 10 dB of their floors, so
   they bound PSRR.
+
+## Issue 7: the model, the logic's bench and flow
+
+- **The model's loop latched at its first run.** The bridge output sat at +4.6 V differential from the first
+  microseconds. Cause: the comparator decided on the wrong sign for the loop's two inverting integrators, so the
+  feedback was positive. Fix: the decision's sign set for negative feedback. It was set again when CH_fb's states
+  were wired as the cell wires them (below).
+- **Model records averaged over 8 steps read 16 dB worse PSRR.** One row per 8 steps gave 83.8 dB where 1, 2 and 4
+  steps gave 100.3-100.4 dB, on the same run (guessed parameters, no mismatch, 20 kHz ripple). Cause: each row is a
+  block average stamped at the block's middle, and measure.py reads the record as straight lines between points.
+  At every PWM edge the block's first moment is lost, and over the window these errors add up in the 20 kHz bin.
+  Fix: 2 steps a row for the 20 kHz and 217 Hz records and THD+N. The curves' low tones use more steps a row
+  (up to 64 at 20 Hz), since the error falls with the tone's frequency.
+- **CH_fb's two states were swapped in the model.** tools/model_params.py found it while naming the switches from
+  the cells. cells/fb_chopper.spice connects OUTN to FBP while CHOP = 0 (its straight state, with CH_in straight),
+  but model/a1_core.sv had OUTP there. The loop still worked, with the comparator's sign to match, but each
+  switch's drawn offset then acted in the other chop phase. Fix: CH_fb wired as the cell; the comparator decides on
+  O2 - TRI.
+- **The bridge legs' dead time sat around the wrong delay.** model/bridge_leg.sv placed the dead time at
+  td +- dead/2, with td the PWM-to-output delay. On a hard-switched edge, td already ends with the dead time
+  (6.3 ns rising at tt against 1.2 ns falling, hbridge.sp). Fix: each direction's gate timing from the block
+  (hb_toff_r/f, hb_ton_r/f: a device off, then the other on); the output in between is set by the coil's
+  current.
+- **The reset test saw CHOP go X with DIV20 floating** (unknown_outputs = 8, benches/logic/tb_reset.sv). Cause: an
+  X on DIV20 reached the mode register at the second wrap; `cnt == last` was then never true, and CHOP went X at
+  count 10. Fix: a pull-down on the DIV20 pin (cells/jurlo.spice, last in the cell so that no other device's
+  mismatch draw moves). The RTL reads the pin as `DIV20 === 1'b1`, which is how the pull-down reads a floating
+  pin; synthesis maps it as an ordinary equality.
+- **measure.py's tone integral lost digits on short segments.** On the synthetic PSRR records it was off by up to
+  9.5e-10 V; on 100 ps edge segments the old per-segment form cancelled large terms. Fix: the segment integral in
+  a form that keeps its digits, shared with THD+N (under 1e-14 V against a long-double reference). psrr_60db's
+  out_tone_v moved from 9.99781e-05 to 9.99786e-05; real records move by ~1e-4 dB.

@@ -8,6 +8,9 @@ the test or run that shows it handled at this stage, and what is still to come. 
 - `signoff sim signoff/jurlo.toml BENCH --corner tt`, run on 2026-12-21 (commits named per row).
 - S2: `signoff run signoff/jurlo.toml` on a clean clone of commit c49ca7e, all four corners, two mismatch samples
   for the PSRR bench; README.md's table has its figures.
+- M1: `signoff sim signoff/jurlo.toml model --corner tt` at commit facea30 (2026-12-23): the model with its
+  parameters from the block decks at tt, nominal with mismatch drawn at seeds 1 and 2 by the bench, and at the
+  samples 1 and 2.
 
 ## The design review (R1-R15)
 
@@ -17,13 +20,13 @@ the test or run that shows it handled at this stage, and what is still to come. 
 | R2 | a comparator with two summed pairs saturates | one lvt pair behind passive res_high_po sums (cells/comparator.spice) | benches/blk/comparator_duty.sp (`make blocks`): duty against DC differential input to +-95 % of the real carrier's peak, largest error 0.0047 (duty 0.029 at -0.95, 0.978 at +0.95) | tt (B); rows cmp_duty_err (+-95 %) and cmp_duty_err_93 (benches/cmp_duty.sp): 0.40 / 2.42 / 0.55 % at tt / ss_cold / ff_cold at +-95 %, 0.38 / 1.30 / 0.49 % within +-93 % (H); ss_cold at +-95 % unmet, listed |
 | R3 | the 0.5 W modulation depth was understated | the power bench prints pout_w and mod_depth | S2: pout_w 0.494-0.500 W with 0.85 V peak in, mod_depth 0.62 (ff_cold) to 0.76 (ss_hot); a first run at tt with 0.93 V peak in gave 0.596 W (commit ee5cded), which set the input | shown at every corner |
 | R4 | chops collide with output edges | fb_chopper delays CHOP by a replica of t_pwm before its level shifters (cells/fb_chopper.spice); project rows chop_edge_psrr and chop_edge_power (>= 5 ns) | psrr and power benches print chop_edge_min_ns (tools/measure.py chopgap); S2: 85.2-101.5 ns idle, 20.7-28.0 ns at 0.5 W | project rows in every sign-off run |
-| R5 | CH_in's on-resistance change sets distortion outside the loop | bootstrapped CH_in, 30 um (cells/a1_chin.spice) | benches/blk/a1_gain_level.sp (`make blocks`): Ron 28.6 / 30.4 / 32.1 ohm at 0.45 / 0.9 / 1.35 V, change 3.5 ohm (<= 10), input network gain error 0.0005 %, HD3 -115 dB at 0.9 V peak differential | tt; the model's fit of Ron against voltage comes with the model |
+| R5 | CH_in's on-resistance change sets distortion outside the loop | bootstrapped CH_in, 30 um (cells/a1_chin.spice) | benches/blk/a1_gain_level.sp (`make blocks`): Ron 28.6 / 30.4 / 32.1 ohm at 0.45 / 0.9 / 1.35 V, change 3.5 ohm (<= 10), input network gain error 0.0005 %, HD3 -115 dB at 0.9 V peak differential | tt; the model's fit: tools/model_params.py fits CH_in's R(v) = r0 + r1 (v - 0.9) + r2 (v - 0.9)^2 over 0.45-1.35 V at every corner (benches/model/chin.sp; 30.12 ohm, 3.37 ohm/V, -0.68 ohm/V^2 at tt, run M1 in README.md), and the model's THD+N (row thdn_1k) carries it: -84.75 dB at tt (M1) |
 | R6 | the PSRR budget missed a term and mis-added | terms as revised in architecture.md | tools/budget.py, tests/test_budget.py (CH_vir 796 kohm/dR, CH_fb 5 ohm -> 86.9 dB, the plan's 72.4 dB linear and 80.3 dB RSS); it writes the rows dr_chfb, dr_chin and a1_cmrr (signoff/inc/budget.toml) and prints its PSRR beside each whole-circuit psrr_20k (`make budget`, run by `make test`) | built |
 | R7 | skew differing between chop directions leaks into the band | skew taken at commutation (currents), per direction; phi and phi-bar lanes built from the same cells; R_FB's RC in the replica | benches/skew.sp prints skew_ns and skew_asym_ns; project row skew_asym (<= 0.3 ns) | S2: skew_ns 0.51-0.95, skew_asym_ns 0.16-0.21 (0.26 at ss_cold with PVDD 5.6 V) |
-| R8 | the 217 Hz stretch is capped by switch mismatch | | `tools/budget.py terms --freq 217` prints them (test_r8_*: ~81 dB with the 20 kHz sizing, >= 100 dB per switch term at 1.1 and 0.6 ohm); the model's psrr_217 row | budget built; the model is the next issue's |
+| R8 | the 217 Hz stretch is capped by switch mismatch | | `tools/budget.py terms --freq 217` prints them (test_r8_*: ~81 dB with the 20 kHz sizing, >= 100 dB per switch term at 1.1 and 0.6 ohm); the model's psrr_217 row | budget built; the model's psrr_217 (100 kHz / 461 = 216.92 Hz, one tone period after 25 us, worst of two mismatch draws): 93.10 dB at tt (M1), under the 100 dB stretch, the switch terms as R8 foresaw |
 | R9 | loop numbers were nominal only | the carrier integrates CLK through res_high_po into MIM, the loop filter's device types (cells/carrier.spice) | benches/loops.sp: pm_mod_deg with K and t_pwm measured in the same run; S2: 63.5-67.8 deg, unity gain 359-423 kHz, loop gain 39.2-44.5 dB at 20 kHz, K 7.7-12.4 | the budget script over the corners is not built yet (error-budget) |
 | R10 | the carrier starts wound up | carrier reset by RST_N; no slow servo; a res_high_po leak across each C_t (tau 3 us, see case 1); C1 and C2 shorted while EN = 0 | psrr bench prints tri_dmean_mv (the differential mean over the carrier period ending at 25 us); project row carrier_mean (<= 1 mV, with the psrr runs' mismatch). The ripple-off floor: the psrr deck with no ripple gave a 6.9 uV output tone, i.e. 83 dB against 0.1 V (hand run of benches/psrr.sp with the ripple amplitude set to 0, tt, commit ee5cded, before the 1 ns step limit and the chop clock's fix; that run's chop regularity was not checked, so this floor is not a clean one and its rerun is to come) | carrier_mean missed: 21.4-32.3 mV with mismatch (S2; listed in signoff/pending); the floor's clean rerun is to come |
-| R11 | the DIV20 record was not coherent | tools/measure.py refuses windows that are not whole periods of tone, chop and carrier; the DIV20 bench uses 200 us | tests/test_measure.py: test_incoherent_window_is_refused, test_div20_chop_needs_200us; `make psrr-div20` (benches/psrr_div20.sp) | transistor record at tt in README.md; the model's records come with the model |
+| R11 | the DIV20 record was not coherent | tools/measure.py refuses windows that are not whole periods of tone, chop and carrier; the DIV20 bench uses 200 us | tests/test_measure.py: test_incoherent_window_is_refused, test_div20_chop_needs_200us; `make psrr-div20` (benches/psrr_div20.sp) | transistor record at tt in README.md; the model's DIV20 record (200 us, row psrr_20k_div20_model, every corner): 68.15 dB at tt (M1), against 93.1-95.9 dB in /21 |
 | R12 | supply sequencing and EN release were unsafe | PVDD-domain UVLO in hbridge and fb_chopper (cells/hv_uvlo.spice); shifters' latches reset low; C1 reset differentially and C2 shorted while EN = 0; EN rises on a carrier peak (rtl/chop_clock.sv) | every whole-circuit bench starts with RST_N low and EN low and releases them; tests/rtl/tb_chop_clock.sv checks EN rises on a rising CLK edge | benches/seq_pvdd.sp, seq_avdd.sp, seq_rst.sp with rows on the output's average over two-carrier-period windows and the peak PVDD current (H: PVDD ramp 0 mV and 4.9-15.8 mA; AVDD dropout 61.4 mV and 682 mA at tt; RST_N phases at ss_cold 154-809 mV, unmet and listed) |
 | R13 | g5v0d10v5 gate stress | CH_fb sense-line resistors limit the junction current in the dead time | | the stress rows of benches/power.sp and idle.sp (review D1 in the table below): CH_fb 4.16-4.96 V; the bridge's devices 5.745 V at ff_hot and the bootstrapped switches' 1.8 V devices 2.34-2.41 V are unmet and listed |
 | R14 | the CI time did not add up | PSRR at 2 seeds a corner; idle 35 us; DIV20 a make target; psrr bench rows all on the same two samples | docs/runtime.md: one psrr run timed at tt and at ff_cold on one core; `minutes` set from them; CI's total recorded there | recorded |
@@ -35,8 +38,8 @@ the test or run that shows it handled at this stage, and what is still to come. 
 |---|---|---|---|
 | 1 | CMFB does not hold the carrier's differential DC | fixed in the design (no drift), still open against its check (listed) | a res_high_po leak across each C_t (780 kohm, tau 3 us, cells/carrier.spice): the differential mean settles instead of drifting (benches/blk/carrier_tran.sp: 0.25-0.28 mV at 25 us for RST_N released at four CLK phases; 19.8 mV with a 50.1 % CLK duty). With the kit's mismatch it settles to 21.4-32.3 mV (run S2), a static offset that the loop integrates away like a comparator offset; the 1 mV check (project row carrier_mean, run with the psrr bench's two mismatch samples a corner) misses and is listed in signoff/pending with three recorded attempts (docs/failures.md) |
 | 2 | no corner runs the level shifters at low AVDD with high PVDD | project rows | ls_flip_lowavdd_highpvdd (benches/lsflip.sp: missed output edges of every AVDD-to-PVDD shifter of hbridge and fb_chopper) and skew_lowavdd_highpvdd (benches/skew.sp), both at ss_cold (slow, -40 C, AVDD 1.7 V) with PVDD 5.6 V (5.5 V plus ripple); ls_flip at every corner |
-| 3 | the 217 Hz PSRR row runs without mismatch | not built yet | the model; signoff/pending (under the key `model`) says its bench must draw fixed-seed mismatch for the model's parameters itself and report the worst draw, since the locked row has no samples |
-| 4 | the same seed gives model and circuit different mismatch | not built yet | the model; signoff/pending (model) says its mismatch parameters come from decks that instantiate the complete jurlo.spice in the psrr bench's order, with a named device checked to draw identical values in both |
+| 3 | the 217 Hz PSRR row runs without mismatch | built | the model's bench (signoff/inc/model.toml): in a run with no samples (psrr_217, thdn_1k) tools/model_params.py draws the kit's mismatch itself at seeds 1 and 2 (a copy of the header with MC_MM_SWITCH = 1 and that seed) and tools/model_run.py prints the worst draw and its seed (psrr_217_db_draw); M1: 93.10 dB at tt, from draw 2 |
+| 4 | the same seed gives model and circuit different mismatch | built | the model's mismatch deck is benches/psrr.sp's netlist itself, unchanged up to its .control (tools/model_params.py, benches/model/mismatch.sp), solved unpowered; the drawn R_IN, R_FB and sense units and the switches' and A1 pair's delvto give rin_a/b, rfb_a/b, rsense_p/n, chin_d1-4, chfb_d1-4, a1_vos. One named device (fb_chopper's XRSP1 body, at tnom) is printed by both the psrr runs and the model (rows probe_psrr and probe_model at tt, seeds 1 and 2; goal probe_draw_gap_ohm <= 0.001 ohm); a 0.1 us cut of psrr.sp printed 2934.818 / 2940.481 ohm at seeds 1 / 2, equal to the model's deck, and four more devices (an R_FB unit, a CH_in finger, an A1 pair finger, a CH_fb device) matched too (helper run on a scratch configuration, commit facea30's files). The blocks' own decks (a1_cmrr, skew, the comparator's offset) draw their own instances, not the circuit's: their mismatch is the kit's at the same seed, not the same draw |
 
 ## The design review of the first cut (issue 6, cases D1-D13)
 
