@@ -40,3 +40,17 @@ machine otherwise idle. Both runs ended SIGNOFF OPEN (every failure on signoff/p
   `signoff sim signoff/jurlo.toml psrr --corner tt,ss_cold,ss_hot,ff_cold -j 8` at commit ad06f30 with nothing else
   running: about 35 minutes of wall time for the eight side by side; PSRR 78.5-110.9 dB (S3 without KLU: 75.3-101.2;
   the figures sit on the solver's floor, so the solver's options move them by several dB).
+
+## The model, the logic and the flow (issue 7)
+
+- The model bench (`model`, one command bench a corner and sample: the block decks of benches/model/, then the
+  model's four records): `time signoff sim signoff/jurlo.toml model --corner tt -j 3` at commit facea30 (run M1)
+  took 3 min 37 s of wall time and 6 min 52 s of CPU for its three runs side by side (the nominal run, which
+  draws mismatch at two seeds and so runs the block decks twice, and the two samples). The model itself takes
+  about 0.1 s of CPU for a 75 us record, and about 30 s in all for the four records of one parameter file, most
+  of it in measure.py reading the 217 Hz and THD+N records. In a sign-off it runs at five corners and two samples,
+  and each of the two circuit faults that name a model row reruns it at five corners: about 45 minutes of CPU.
+- `logic` (Verilator build and bench, Icarus reset test): about 7 s. `flow` (ORFS, sky130hd, to route, the final
+  report and KLayout's DRC): 70-81 s of wall time on 2 cores (helper runs on a scratch configuration, and L1).
+- `make curves` (the model's three sweeps at tt, run C1): about 6 minutes of wall time on one core, most of it the
+  20 Hz PSRR point (a 50 ms record).
