@@ -49,7 +49,8 @@ machine otherwise idle. Both runs ended SIGNOFF OPEN (every failure on signoff/p
   draws mismatch at two seeds and so runs the block decks twice, and the two samples). The model itself takes
   about 0.1 s of CPU for a 75 us record, and about 30 s in all for the four records of one parameter file, most
   of it in measure.py reading the 217 Hz and THD+N records. In a sign-off it runs at five corners and two samples,
-  and each of the two circuit faults that name a model row reruns it at five corners: about 45 minutes of CPU.
+  and each of the two circuit faults that name a model row reruns it at five corners: about 70 minutes of CPU
+  in all, an estimate scaled from M1's 6 min 52 s for one nominal run and two samples (not measured run by run).
 - `logic` (Verilator build and bench, Icarus reset test): about 7 s. `flow` (ORFS, sky130hd, to route, the final
   report and KLayout's DRC): 70-81 s of wall time on 2 cores (helper runs on a scratch configuration, and L1).
 - `make curves` (the model's three sweeps at tt, run C1): about 6 minutes of wall time on one core, most of it the
