@@ -80,6 +80,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (mr.RunError, OSError, ValueError, KeyError) as e:
+    except (mr.RunError, mr.ParamError, OSError, ValueError, KeyError) as e:
         print("model_curves.py: %s" % e, file=sys.stderr)
         sys.exit(1)

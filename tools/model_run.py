@@ -27,6 +27,8 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+from model_params import ParamError, read_params  # noqa: E402
 MEASURE = os.path.join(ROOT, "tools", "measure.py")
 FCHOP, FCLK = 2.1e6 / 21, 2.1e6
 
@@ -36,23 +38,6 @@ BENCH = {"rs": 100.0, "rpv": 0.05, "rpg": 0.05, "rload": 8.0, "lload": 44e-6}
 
 class RunError(Exception):
     pass
-
-
-def read_params(path):
-    p = {}
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            line = line.split("#", 1)[0].strip()
-            if not line:
-                continue
-            m = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)", line)
-            if not m:
-                raise RunError("%s:%d: not `name = value`: %r" % (path, n, line))
-            v = float(m.group(2))
-            if not math.isfinite(v):
-                raise RunError("%s:%d: %s is not finite" % (path, n, m.group(1)))
-            p[m.group(1)] = v
-    return p
 
 
 def circuit_args(p, pvdd, vdd):
@@ -178,6 +163,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, OSError, ValueError, KeyError) as e:
+    except (RunError, ParamError, OSError, ValueError, KeyError) as e:
         print("model_run.py: %s" % e, file=sys.stderr)
         sys.exit(1)
