@@ -80,7 +80,7 @@ Gain at 20 kHz over the four levels: 12.166 to 12.169 dB.
 parameters; the THD+N curves include the model's noise estimate). Run **C1**: tools/model_curves.py on the tt
 parameters of mismatch draw 1 of run M1 (`signoff sim signoff/jurlo.toml model --corner tt` at commit facea30),
 2026-12-23; `make curves` redraws them from the last `signoff run`. PSRR 95.2-96.6 dB from 20 Hz to 20 kHz (noise
-off); THD+N at 1 kHz -84.6 dB at 0.5 W, -65.8 dB at 5.5 mW (the dead time's share grows as the signal falls);
+off); THD+N at 1 kHz -84.6 dB at 0.5 W, -65.8 dB at 5.5 mW;
 THD+N at 0.5 W from -91.5 dB at 100 Hz to -70.5 dB at 6.67 kHz.
 
 ![PSRR against ripple frequency, the model at tt](plots/psrr_freq.png)
