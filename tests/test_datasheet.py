@@ -153,3 +153,13 @@ def test_pending_key_without_reason_refused(tmp_path):
                         "signoff/jurlo.toml", VALUES, "--pending", str(pend), "--out", str(ds)],
                        capture_output=True, text=True, cwd=ROOT)
     assert r.returncode != 0 and "no reason" in r.stderr
+
+
+def test_mean_row_as_signoff_writes_it():
+    """A row with statistic = "mean" stands in values.csv as its mean alone, at `CORNER, mean of N samples`."""
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
+    import datasheet as ds
+    assert ds.parse_where("tt, mean of 2 samples", ["tt"], "x") == ("tt", ("mean", 2), ())
+    assert ds.covers(("tt", ("mean", 2), ()), ("tt", 2, ()))
+    assert not ds.covers(("tt", ("mean", 2), ()), ("ss_cold", 1, ()))
+    assert ds.figures({"statistic": "mean"}, [(("tt", ("mean", 2), ()), 80.0)]) == [(("tt", None, ()), 80.0, 2)]

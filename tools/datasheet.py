@@ -148,12 +148,24 @@ def covers(point, want):
     """A run's point covers an asked point where corner and sample agree and it holds the asked `at` values (a run
     with --at adds values a row does not ask for)."""
     have = dict(point[2])
-    return point[0] == want[0] and point[1] == want[1] and all(k in have and same(have[k], v) for k, v in want[2])
+    sample_ok = point[1] == want[1] or (isinstance(point[1], tuple) and want[1] is not None
+                                        and want[1] <= point[1][1])
+    return point[0] == want[0] and sample_ok and all(k in have and same(have[k], v) for k, v in want[2])
 
 
 # ---- values.csv and pending ----
 
+MEAN_WHERE = re.compile(r"^(\S+), mean of (\d+) samples$")
+
+
 def parse_where(text, corners, where_in):
+    """signoff's where: `CORNER [sample N] [k=v ...]`, or `CORNER, mean of N samples` for a row with statistic
+    = "mean", which values.csv gives as the mean alone (its sample is then ("mean", N))."""
+    m = MEAN_WHERE.match(text)
+    if m:
+        if m.group(1) not in corners:
+            fail("%s: where %r: not a corner of the configuration" % (where_in, text))
+        return (m.group(1), ("mean", int(m.group(2))), ())
     w = text.split()
     if not w or w[0] not in corners:
         fail("%s: where %r: not a corner of the configuration" % (where_in, text))
@@ -311,10 +323,13 @@ def figures(spec, vals):
     `at` point, the mean over its samples."""
     if spec.get("statistic") != "mean":
         return [(p, v, 0) for p, v in vals]
-    groups = {}
+    groups, given = {}, []
     for (c, s, at), v in vals:
-        groups.setdefault((c, None, at), []).append(v)
-    return [(p, sum(g) / len(g), len(g)) for p, g in groups.items()]
+        if isinstance(s, tuple):
+            given.append(((c, None, at), v, s[1]))
+        else:
+            groups.setdefault((c, None, at), []).append(v)
+    return given + [(p, sum(g) / len(g), len(g)) for p, g in groups.items()]
 
 
 def row_entry(spec, cfg, vals, pending, run):

@@ -63,7 +63,10 @@ Every figure below comes from one run, named in the last column:
   samples 1 and 2. **L1**: `signoff sim signoff/jurlo.toml logic` and `... flow` at commit facea30.
   **E1**: `make effcurve` at commit 4ce02ae with benches/power.sp's input level as a parameter (four transistor
   runs at tt). **C1**: the curves of the model at tt (`make curves`, draw 1 of M1's nominal run).
-  Every corner's figures are in docs/datasheet.md, from the sign-off run named there.
+  **S7**: `.ci/run` on a clean clone of commit 245be9f (2026-12-23), all five corners: every row's figure is in
+  docs/datasheet.md (generated from it). Its transistor figures repeat S3's to within the solver's floor (PSRR
+  78.5-110.8 dB; gain, efficiency and idle to the digits shown above); its model figures: THD+N -79.9 to
+  -89.9 dB, PSRR at 217 Hz 87.2 to 113.9 dB, the model's gain at 1 kHz 12.107 to 12.120 dB.
 
 Every PSRR figure but two (ss_cold and ss_hot sample 2, 11 and 13 dB above their floors) sits within 10 dB of its
 record's floor (the 40 and 60 kHz bins, printed as floor_db): those bound the PSRR rather than measure it (review
@@ -88,7 +91,7 @@ The specification's rows (signoff/jurlo.limits.toml):
 | bias start-up after 1 us and 1 ms ramps | <= 5 % | 0.045 to 0.111 % | tt | S3 | met |
 | THD+N at 1 kHz and 0.5 W, 20 kHz band (model, with its noise estimate) | <= -70 dB | -84.75 dB (worst of two mismatch draws) | tt | M1 | met |
 | PSRR at 217 Hz, stretch (model) | >= 100 dB | 93.10 dB (worst of two mismatch draws, floor 156.8 dB) | tt | M1 | missed (stretch) |
-| model against transistors, PSRR at 20 kHz, tt, mean of seeds 1 and 2 | within 3 dB | model 94.46 dB (95.85 / 93.06) against the transistors' 79.8 dB (S3), which bounds rather than measures | tt | M1, S3 | unmet, listed |
+| model against transistors, PSRR at 20 kHz, tt, mean of seeds 1 and 2 | within 3 dB | model 94.46 dB (95.85 / 93.06) against the transistors' 80.18 dB (81.86 / 78.51, on their floor: they bound rather than measure), gap 14.27 dB | tt | S7 | unmet, listed |
 | logic: self-checking bench around the model's carrier / Icarus reset test | 0 failures / 0 unknown outputs | 0 of 14544 checks / 0 | | L1 | met |
 | stock OpenROAD flow of chop_clock (sky130hd, slow and fast, 5 % derate) | 0 violations, slack >= 0 | 0; setup +4.315 ns, hold +0.104 ns | | L1 | met |
 

@@ -361,3 +361,7 @@ A2 CMFB failure below is not shown either.
   9.5e-10 V; on 100 ps edge segments the old per-segment form cancelled large terms. Fix: the segment integral in
   a form that keeps its digits, shared with THD+N (under 1e-14 V against a long-double reference). psrr_60db's
   out_tone_v moved from 9.99781e-05 to 9.99786e-05; real records move by ~1e-4 dB.
+- **tools/datasheet.py refused the first full run's values.** A row with statistic = "mean" (psrr_20k_tt,
+  psrr_20k_model_tt, the probe rows) stands in signoff's values.csv as its mean alone, at `tt, mean of 2
+  samples`; the generator expected one line per sample, as its fixture had them. Fix: it reads that form as the
+  mean of N samples, covering each sample the row asks for (tests/test_datasheet.py).

@@ -55,3 +55,16 @@ machine otherwise idle. Both runs ended SIGNOFF OPEN (every failure on signoff/p
   report and KLayout's DRC): 70-81 s of wall time on 2 cores (helper runs on a scratch configuration, and L1).
 - `make curves` (the model's three sweeps at tt, run C1): about 6 minutes of wall time on one core, most of it the
   20 Hz PSRR point (a 50 ms record).
+
+## CI at issue 7 (run S7)
+
+`.ci/run` on a clean clone of commit 245be9f with shared/ beside it and an empty HOME, timed by
+`/usr/bin/time -v` on this 8-core machine with nothing else heavy running: 63 min 38 s of wall time (exit 0;
+`make test` 3818 s of it), 26740 s of user and 353 s of system CPU, 452 minutes of CPU in all. The jurlo sign-off's
+spec check took 3089 s and its faults 635 s (the four model reruns at five corners and the logic fault).
+
+On a 2-core machine the same CPU needs at least 226 minutes, past CI's limit of 120: **CI does not fit a 2-core
+machine**, as it did not before this issue (the second cut's clean-clone run used 526 minutes of CPU). Most of it
+is the ten 75 us psrr runs and five power runs (35-40 minutes of CPU each). The options left are the power-up
+issue's (review E4): a cheaper step setting at the floor-proof tolerance, fewer devices in the drivers and
+replicas, and the solver. No row of the lock leaves CI.
