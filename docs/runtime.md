@@ -68,3 +68,9 @@ machine**, as it did not before this issue (the second cut's clean-clone run use
 is the ten 75 us psrr runs and five power runs (35-40 minutes of CPU each). The options left are the power-up
 issue's (review E4): a cheaper step setting at the floor-proof tolerance, fewer devices in the drivers and
 replicas, and the solver. No row of the lock leaves CI.
+
+The same on a clean clone of commit 50964dd (run S8: S7's circuits, benches and rows, with the datasheet generator
+and docs that followed it), timed the same way, took 84 min 2 s of wall time (exit 0; `make test` 5042 s, the
+jurlo spec check 4220 s and its faults 704 s), 35633 s of user and 445 s of system CPU: 601 minutes of CPU, a
+third more than S7 for the same runs. The figures were the same (the goal's gap 14.274 dB in both). So on this
+machine a run's CPU time varies by a third between two runs, and on 2 cores CI needs 226 to 301 minutes.
