@@ -64,9 +64,11 @@ Every figure below comes from one run, named in the last column:
   **E1**: `make effcurve` at commit 4ce02ae with benches/power.sp's input level as a parameter (four transistor
   runs at tt). **C1**: the curves of the model at tt (`make curves`, draw 1 of M1's nominal run).
   **S7**: `.ci/run` on a clean clone of commit 245be9f (2026-12-23), all five corners: every row's figure is in
-  docs/datasheet.md (generated from it). Its transistor figures repeat S3's to within the solver's floor (PSRR
-  78.5-110.8 dB; gain, efficiency and idle to the digits shown above); its model figures: THD+N -79.9 to
-  -89.9 dB, PSRR at 217 Hz 87.2 to 113.9 dB, the model's gain at 1 kHz 12.107 to 12.120 dB.
+  docs/datasheet.md (generated from it). Its transistor figures repeat S3's (PSRR 78.5-110.8 dB, all but ff_cold
+  sample 2 within 10 dB of their floor, so bounds; gain, efficiency and idle to the digits shown above; the power
+  run and both psrr runs at ff_cold reached their operating point only by ngspice's transient fallback); its
+  model figures: THD+N -79.9 to
+  -89.9 dB, PSRR at 217 Hz 87.2 (ff_cold, on its floor) to 113.9 dB, the model's gain at 1 kHz 12.107 to 12.120 dB.
 
 Every PSRR figure but two (ss_cold and ss_hot sample 2, 11 and 13 dB above their floors) sits within 10 dB of its
 record's floor (the 40 and 60 kHz bins, printed as floor_db): those bound the PSRR rather than measure it (review
@@ -89,8 +91,9 @@ The specification's rows (signoff/jurlo.limits.toml):
 | phase margin, A2 in place | >= 45 deg | 89.5 to 102.3 deg | ff_hot | S3 | met |
 | phase margin, PWM loop (stand-in) | >= 45 deg | 63.1 to 70.7 deg (unity gain 349.7 to 418.7 kHz) | ff_hot | S3 | met |
 | bias start-up after 1 us and 1 ms ramps | <= 5 % | 0.045 to 0.111 % | tt | S3 | met |
-| THD+N at 1 kHz and 0.5 W, 20 kHz band (model, with its noise estimate) | <= -70 dB | -84.75 dB (worst of two mismatch draws) | tt | M1 | met |
-| PSRR at 217 Hz, stretch (model) | >= 100 dB | 93.10 dB (worst of two mismatch draws, floor 156.8 dB) | tt | M1 | missed (stretch) |
+| THD+N at 1 kHz and 0.5 W, 20 kHz band (model, with its noise estimate) | <= -70 dB | -79.90 dB at ss_hot (-84.75 at tt; worst of two mismatch draws a corner) | ss_hot | S7 | met |
+| the model's closed-loop gain at 1 kHz and 0.5 W (project row gain_1k_model) | 12.0 +- 0.5 dB | 12.107 to 12.120 dB | ss_hot | S7 | met |
+| PSRR at 217 Hz, stretch (model) | >= 100 dB | 93.10 dB at tt (floor 156.8 dB); 87.20 dB at ff_cold sits on its record's floor (87.21 dB), so it bounds: the model's idle records at ff_cold are not periodic (docs/failures.md) | tt, ff_cold | S7 | missed (stretch) |
 | model against transistors, PSRR at 20 kHz, tt, mean of seeds 1 and 2 | within 3 dB | model 94.46 dB (95.85 / 93.06) against the transistors' 80.18 dB (81.86 / 78.51, on their floor: they bound rather than measure), gap 14.27 dB | tt | S7 | unmet, listed |
 | logic: self-checking bench around the model's carrier / Icarus reset test | 0 failures / 0 unknown outputs | 0 of 14544 checks / 0 | | L1 | met |
 | stock OpenROAD flow of chop_clock (sky130hd, slow and fast, 5 % derate) | 0 violations, slack >= 0 | 0; setup +4.315 ns, hold +0.104 ns | | L1 | met |

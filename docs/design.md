@@ -139,7 +139,8 @@ Runs named here are README.md's (M1, L1, E1, C1).
   transistors read 79.8 / 79.8 dB (run S3), within 10 dB of their records' floor, which is the
   solver's PWM edge placement (review D9). So the transistor figures bound PSRR, and the model does not carry
   that cause; the goal psrr_20k_model_gap_db stays listed until the floor is fixed (the power-up issue). The
-  model's own floor (the 2f and 3f bins) is 112-157 dB.
+  model's own floor (the 2f and 3f bins) is 112-157 dB at tt; at ff_cold its idle records are not periodic and
+  its PSRR figures sit on their floor (docs/failures.md).
 - **DIV20 has a pull-down at the pin** (~0.3 Mohm nfet, cells/jurlo.spice), so that the test pin reads 0 when
   left open. The reset test drives DIV20 to 0, 1, X and Z: without the pull-down, an open pin gave X on CHOP
   (docs/failures.md). The device is last in the cell, so the mismatch draws of every other device are unchanged.

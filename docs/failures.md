@@ -365,3 +365,16 @@ A2 CMFB failure below is not shown either.
   psrr_20k_model_tt, the probe rows) stands in signoff's values.csv as its mean alone, at `tt, mean of 2
   samples`; the generator expected one line per sample, as its fixture had them. Fix: it reads that form as the
   mean of N samples, covering each sample the row asks for (tests/test_datasheet.py).
+- **The model's idle records are not periodic at ff_cold (open).** In runs S7 and S8 the model's PSRR records at
+  ff_cold have floors (the 2f and 3f bins) as high as their tones: 20 kHz 48.8 dB on a floor of 46.4 dB, 217 Hz
+  87.2 on 87.2 dB, DIV20 69.3 on 67.6 dB. ff_hot (20 kHz: 87.9 on 74.2 dB) and ss_cold (108.6 on 108.7 dB) sit on
+  their floors too. At tt and ss_hot the floors are 105-157 dB. These figures bound PSRR; they do not measure it.
+  The 0.5 W records at ff_cold are clean (THD+N -89.9 dB). Cause not shown: an idle pattern of the model's loop
+  that does not repeat within the window, at the corner with the most loop gain, is the first suspect. Not
+  fixed in this issue.
+- **The parameter bench refused an operating point that true gmin stepping had found.** At ss_hot, mismatch draw
+  1, benches/model/a1_noise.sp's operating point failed dynamic gmin stepping and then converged by true gmin
+  stepping. tools/model_params.py read the "failed" warning as a void run, so the model bench exited non-zero.
+  Fix: a stepping failure followed by a completed stepping of the same operating point is accepted. A point that
+  no stepping finds, or that needs the transient fallback, still voids the run
+  (tests/test_model_params.py).

@@ -23,7 +23,7 @@ the test or run that shows it handled at this stage, and what is still to come. 
 | R5 | CH_in's on-resistance change sets distortion outside the loop | bootstrapped CH_in, 30 um (cells/a1_chin.spice) | benches/blk/a1_gain_level.sp (`make blocks`): Ron 28.6 / 30.4 / 32.1 ohm at 0.45 / 0.9 / 1.35 V, change 3.5 ohm (<= 10), input network gain error 0.0005 %, HD3 -115 dB at 0.9 V peak differential | tt; the model's fit: tools/model_params.py fits CH_in's R(v) = r0 + r1 (v - 0.9) + r2 (v - 0.9)^2 over 0.45-1.35 V at every corner (benches/model/chin.sp; 30.12 ohm, 3.37 ohm/V, -0.68 ohm/V^2 at tt, run M1 in README.md), and the model's THD+N (row thdn_1k) carries it: -84.75 dB at tt (M1) |
 | R6 | the PSRR budget missed a term and mis-added | terms as revised in architecture.md | tools/budget.py, tests/test_budget.py (CH_vir 796 kohm/dR, CH_fb 5 ohm -> 86.9 dB, the plan's 72.4 dB linear and 80.3 dB RSS); it writes the rows dr_chfb, dr_chin and a1_cmrr (signoff/inc/budget.toml) and prints its PSRR beside each whole-circuit psrr_20k (`make budget`, run by `make test`) | built |
 | R7 | skew differing between chop directions leaks into the band | skew taken at commutation (currents), per direction; phi and phi-bar lanes built from the same cells; R_FB's RC in the replica | benches/skew.sp prints skew_ns and skew_asym_ns; project row skew_asym (<= 0.3 ns) | S2: skew_ns 0.51-0.95, skew_asym_ns 0.16-0.21 (0.26 at ss_cold with PVDD 5.6 V) |
-| R8 | the 217 Hz stretch is capped by switch mismatch | | `tools/budget.py terms --freq 217` prints them (test_r8_*: ~81 dB with the 20 kHz sizing, >= 100 dB per switch term at 1.1 and 0.6 ohm); the model's psrr_217 row | budget built; the model's psrr_217 (100 kHz / 461 = 216.92 Hz, one tone period after 25 us, worst of two mismatch draws): 93.10 dB at tt (M1), under the 100 dB stretch, the switch terms as R8 foresaw |
+| R8 | the 217 Hz stretch is capped by switch mismatch | | `tools/budget.py terms --freq 217` prints them (test_r8_*: ~81 dB with the 20 kHz sizing, >= 100 dB per switch term at 1.1 and 0.6 ohm); the model's psrr_217 row | budget built; the model's psrr_217 (100 kHz / 461 = 216.92 Hz, one tone period after 25 us, worst of two mismatch draws): 93.10 dB at tt (M1), under the 100 dB stretch, the switch terms as R8 foresaw; at ff_cold 87.20 dB on its record's floor (run S7: a bound, docs/failures.md) |
 | R9 | loop numbers were nominal only | the carrier integrates CLK through res_high_po into MIM, the loop filter's device types (cells/carrier.spice) | benches/loops.sp: pm_mod_deg with K and t_pwm measured in the same run; S2: 63.5-67.8 deg, unity gain 359-423 kHz, loop gain 39.2-44.5 dB at 20 kHz, K 7.7-12.4 | the budget script over the corners is not built yet (error-budget) |
 | R10 | the carrier starts wound up | carrier reset by RST_N; no slow servo; a res_high_po leak across each C_t (tau 3 us, see case 1); C1 and C2 shorted while EN = 0 | psrr bench prints tri_dmean_mv (the differential mean over the carrier period ending at 25 us); project row carrier_mean (<= 1 mV, with the psrr runs' mismatch). The ripple-off floor: the psrr deck with no ripple gave a 6.9 uV output tone, i.e. 83 dB against 0.1 V (hand run of benches/psrr.sp with the ripple amplitude set to 0, tt, commit ee5cded, before the 1 ns step limit and the chop clock's fix; that run's chop regularity was not checked, so this floor is not a clean one and its rerun is to come) | carrier_mean missed: 21.4-32.3 mV with mismatch (S2; listed in signoff/pending); the floor's clean rerun is to come |
 | R11 | the DIV20 record was not coherent | tools/measure.py refuses windows that are not whole periods of tone, chop and carrier; the DIV20 bench uses 200 us | tests/test_measure.py: test_incoherent_window_is_refused, test_div20_chop_needs_200us; `make psrr-div20` (benches/psrr_div20.sp) | transistor record at tt in README.md; the model's DIV20 record (200 us, row psrr_20k_div20_model, every corner): 68.15 dB at tt (M1), against 93.1-95.9 dB in /21 |
