@@ -1,30 +1,13 @@
 * idle: power from both supplies with the inputs shorted through their 100 ohm sources, from a transient of the
-* whole circuit (review R14: 35 us), averaged over two whole chop periods (20 us) after 15 us. Also the device
+* whole circuit (review R14: 45 us), averaged over two whole chop periods (20 us) after 25 us. Also the device
 * stress at idle (review R13, D1; the power bench prints the same at 0.5 W).
 .include ../cells/jurlo.spice
 .include ../cells/a1_core.spice
 .include ../cells/chop_clock.spice
-.param tclk={1/2.1e6}
-Vavdd avdd 0 {vdd}
-Vpvdd pvdd_src 0 {pvdd}
-Rpv pvdd_src pvdd 0.05
-Rpg pgnd 0 0.05
-Vcm incm 0 0.9
+* supplies from power-up, pin drivers and speaker (RST_N released at 7.74 us; settling counted from t = 0)
+.include inc/board.sp
 Rsp incm inp 100
 Rsn incm inn 100
-* CLK, RST_N and DIV20 as driven on chip (review D11): 200 ohm source impedance (a clock or logic driver's
-* output) and 0.5 ns edges; the pins' wire loads are in jurlo.spice. clkduty sets CLK's duty at mid-swing.
-.param clkduty=0.5
-.param tedge=0.5n
-Vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {clkduty*tclk-tedge} {tclk})
-Rclk clk_s clk 200
-Vrst rst_s 0 pwl(0 0 {1.25*tclk} 0 {1.25*tclk+tedge} {vdd})
-Rrst rst_s rst_n 200
-Vdiv div_s 0 0
-Rdiv div_s div20 200
-Vload outp nl 0
-Rload nl nl2 8
-Lload nl2 outn 44u
 Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 * Step control as in psrr.sp: step limit 1 ns and trtol 1 (a 5 ns limit let the simulator step across a whole
 * PWM edge, so some bridge edges landed ~1.1 ns early).
@@ -48,11 +31,11 @@ save v(xdut.xa1.xchvir_xs1_g) v(xdut.xa1.xchvir_xs1_t) v(xdut.xa1.xchvir_xs1_b) 
 save v(xdut.xa1.xchvir_xs2_g) v(xdut.xa1.xchvir_xs2_t) v(xdut.xa1.xchvir_xs2_b) v(xdut.xa1.xchvir_xs2_q) v(xdut.xa1.xchvir_xs2_n1) v(xdut.xa1.xchvir_xs2_phib)
 save v(xdut.xa1.xchvir_xs3_g) v(xdut.xa1.xchvir_xs3_t) v(xdut.xa1.xchvir_xs3_b) v(xdut.xa1.xchvir_xs3_q) v(xdut.xa1.xchvir_xs3_n1) v(xdut.xa1.xchvir_xs3_phib)
 save v(xdut.xa1.xchvir_xs4_g) v(xdut.xa1.xchvir_xs4_t) v(xdut.xa1.xchvir_xs4_b) v(xdut.xa1.xchvir_xs4_q) v(xdut.xa1.xchvir_xs4_n1) v(xdut.xa1.xchvir_xs4_phib)
-tran 1n 35u 0 1n
+tran 1n 45u 0 1n
 let ppv = -i(vpvdd)*v(pvdd_src)
 let pav = -i(vavdd)*v(avdd)
-meas tran p_pvdd avg ppv from=15u to=35u
-meas tran p_avdd avg pav from=15u to=35u
+meas tran p_pvdd avg ppv from=25u to=45u
+meas tran p_avdd avg pav from=25u to=45u
 let idle_mw = (p_pvdd + p_avdd)*1000
 let idle_pvdd_mw = p_pvdd*1000
 let idle_avdd_mw = p_avdd*1000

@@ -16,26 +16,13 @@
 * S_P - S_N, A1's input after CH_vir).
 .include ../cells/a1_core.spice
 .include ../cells/chop_clock.spice
-.param tclk={1/2.1e6} vinj=25m
-Vavdd avdd 0 {vdd}
-Vpvdd pvdd_src 0 {pvdd}
-Rpv pvdd_src pvdd 0.05
-Rpg pgnd 0 0.05
-Vsp sp 0 sin(0.9 0.425 20e3)
-Vsn sn 0 sin(0.9 -0.425 20e3)
+* supplies from power-up, pin drivers and speaker (RST_N released at 7.74 us; settling counted from t = 0)
+.include inc/board.sp
+.param vinj=25m
+Vsp sp incm sin(0 0.425 20e3)
+Vsn sn incm sin(0 -0.425 20e3)
 Rsp sp inp 100
 Rsn sn inn 100
-* CLK, RST_N and DIV20 as in power.sp: 200 ohm sources, 0.5 ns edges
-.param clkduty=0.5 tedge=0.5n
-Vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {clkduty*tclk-tedge} {tclk})
-Rclk clk_s clk 200
-Vrst rst_s 0 pwl(0 0 {1.25*tclk} 0 {1.25*tclk+tedge} {vdd})
-Rrst rst_s rst_n 200
-Vdiv div_s 0 0
-Rdiv div_s div20 200
-Vload outp nl 0
-Rload nl nl2 8
-Lload nl2 outn 44u
 * the circuit, as cells/jurlo.spice wires it
 xbias ib_a1 ib_a2 ib_cmp ib_tri vcm avdd 0 bias
 xlogic clk rst_n div20 chop en avdd 0 chop_clock

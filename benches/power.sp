@@ -8,30 +8,14 @@
 .include ../cells/jurlo.spice
 .include ../cells/a1_core.spice
 .include ../cells/chop_clock.spice
-.param tclk={1/2.1e6}
-Vavdd avdd 0 {vdd}
-Vpvdd pvdd_src 0 {pvdd}
-Rpv pvdd_src pvdd 0.05
-Rpg pgnd 0 0.05
+* supplies from power-up, pin drivers and speaker (RST_N released at 7.74 us; settling counted from t = 0)
+.include inc/board.sp
 * peak per side: 0.425 V makes 0.5 W (swept by signoff/long/effcurve.toml)
 .param vinpk=0.425
-Vsp sp 0 sin(0.9 {vinpk} 20e3)
-Vsn sn 0 sin(0.9 {-vinpk} 20e3)
+Vsp sp incm sin(0 {vinpk} 20e3)
+Vsn sn incm sin(0 {-vinpk} 20e3)
 Rsp sp inp 100
 Rsn sn inn 100
-* CLK, RST_N and DIV20 as driven on chip (review D11): 200 ohm source impedance (a clock or logic driver's
-* output) and 0.5 ns edges; the pins' wire loads are in jurlo.spice. clkduty sets CLK's duty at mid-swing.
-.param clkduty=0.5
-.param tedge=0.5n
-Vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {clkduty*tclk-tedge} {tclk})
-Rclk clk_s clk 200
-Vrst rst_s 0 pwl(0 0 {1.25*tclk} 0 {1.25*tclk+tedge} {vdd})
-Rrst rst_s rst_n 200
-Vdiv div_s 0 0
-Rdiv div_s div20 200
-Vload outp nl 0
-Rload nl nl2 8
-Lload nl2 outn 44u
 Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 * Step control as in psrr.sp: step limit 1 ns and trtol 1 (a 5 ns limit let the simulator step across a whole
 * PWM edge, so some bridge edges landed ~1.1 ns early).

@@ -7,28 +7,11 @@
 .include ../cells/jurlo.spice
 .include ../cells/a1_core.spice
 .include ../cells/chop_clock.spice
-.param tclk={1/2.1e6}
-Vavdd avdd 0 {vdd}
-Vpvdd pvdd_src 0 sin({pvdd} 0.1 20e3)
-Rpv pvdd_src pvdd 0.05
-Rpg pgnd 0 0.05
-Vcm incm 0 0.9
+* supplies from power-up, pin drivers and speaker (RST_N released at 7.74 us; settling counted from t = 0)
+.include inc/board.sp
+.param prip=0.1
 Rsp incm inp 100
 Rsn incm inn 100
-* CLK, RST_N and DIV20 as driven on chip (review D11): 200 ohm source impedance (a clock or logic driver's
-* output) and 0.5 ns edges; the pins' wire loads are in jurlo.spice. clkduty sets CLK's duty at mid-swing.
-.param clkduty=0.5
-.param tedge=0.5n
-Vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {clkduty*tclk-tedge} {tclk})
-Rclk clk_s clk 200
-* reset released mid-phase of CLK, well clear of its edges
-Vrst rst_s 0 pwl(0 0 {1.25*tclk} 0 {1.25*tclk+tedge} {vdd})
-Rrst rst_s rst_n 200
-Vdiv div_s 0 0
-Rdiv div_s div20 200
-Vload outp nl 0
-Rload nl nl2 8
-Lload nl2 outn 44u
 Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 * Step control: step limit 1 ns and trtol 1. With a 5 ns limit (default trtol 7) the simulator at times took one
 * ~1.9 ns step across a whole PWM edge (comparator, bridge logic and gate chains), so that bridge edge landed
@@ -39,8 +22,27 @@ Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 .option klu
 .control
 save v(outp) v(outn) v(pvdd_src) v(xdut.choplv) v(xdut.trip) v(xdut.trin)
+* the latches' states from power-up, read 20 ns before RST_N's release (docs/design.md lists them)
+save v(rst_n) v(xdut.vcm) v(xdut.en) v(xdut.chop) v(xdut.xhb.run) v(xdut.xfbc.run) v(xdut.pwm)
++ v(xdut.pwmb) v(xdut.choplvb) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xfbc.ga) v(xdut.xfbc.gb)
++ v(xdut.xa1.pha) v(xdut.xa1.phb)
 tran 1n 75u 0 1n
+let vh = vecmax(v(rst_n))/2
+meas tran t_rst when v(rst_n)=$&vh rise=1
+let t_pu = t_rst - 20e-9
+set pu_nodes = ( xdut.vcm xdut.en xdut.chop xdut.xhb.run xdut.xfbc.run outp outn xdut.pwm xdut.pwmb xdut.choplv xdut.choplvb xdut.xfbc.ga xdut.xfbc.gb xdut.xa1.pha xdut.xa1.phb )
+set pu_names = ( vcm en chop hb_run fbc_run outp outn pwm pwmb choplv choplvb chfb_ga chfb_gb a1_pha a1_phb )
+foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran pu_$pu_names[$i]_v find v($pu_nodes[$i]) at=$&t_pu
+end
+let o1d = v(xdut.o1p)-v(xdut.o1n)
+let o2d = v(xdut.o2p)-v(xdut.o2n)
+let cmpd = o2d - v(xdut.trip) + v(xdut.trin)
+meas tran pu_o1d_v find o1d at=$&t_pu
+meas tran pu_o2d_v find o2d at=$&t_pu
+meas tran pu_cmpd_v find cmpd at=$&t_pu
 let trid = v(xdut.trip)-v(xdut.trin)
+meas tran pu_trid_v find trid at=$&t_pu
 meas tran tri_dmean avg trid from=24.52381u to=25u
 let tri_dmean_mv = abs(tri_dmean)*1000
 echo "tri_dmean_mv = $&tri_dmean_mv"

@@ -6,28 +6,11 @@
 .include ../cells/jurlo.spice
 .include ../cells/a1_core.spice
 .include ../cells/chop_clock.spice
-.param tclk={1/2.1e6}
-Vavdd avdd 0 {vdd}
-Vpvdd pvdd_src 0 sin({pvdd} 0.1 20e3)
-Rpv pvdd_src pvdd 0.05
-Rpg pgnd 0 0.05
-Vcm incm 0 0.9
+* supplies from power-up, pin drivers and speaker (RST_N released at 7.74 us; settling counted from t = 0)
+.include inc/board.sp
+.param prip=0.1 vdiv={vdd}
 Rsp incm inp 100
 Rsn incm inn 100
-* CLK, RST_N and DIV20 as driven on chip (review D11): 200 ohm source impedance (a clock or logic driver's
-* output) and 0.5 ns edges; the pins' wire loads are in jurlo.spice. clkduty sets CLK's duty at mid-swing.
-.param clkduty=0.5
-.param tedge=0.5n
-Vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {clkduty*tclk-tedge} {tclk})
-Rclk clk_s clk 200
-* reset released mid-phase of CLK, well clear of its edges
-Vrst rst_s 0 pwl(0 0 {1.25*tclk} 0 {1.25*tclk+tedge} {vdd})
-Rrst rst_s rst_n 200
-Vdiv div_s 0 {vdd}
-Rdiv div_s div20 200
-Vload outp nl 0
-Rload nl nl2 8
-Lload nl2 outn 44u
 Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 * Step control: step limit 1 ns and trtol 1. With a 5 ns limit (default trtol 7) the simulator at times took one
 * ~1.9 ns step across a whole PWM edge (comparator, bridge logic and gate chains), so that bridge edge landed

@@ -1,8 +1,9 @@
-* seq_rst: RST_N released at several CLK phases (review R12; D6). Both supplies up, inputs shorted through their
-* 100 ohm to 0.9 V; RST_N rises at 2 + rstph CLK periods (the row sweeps rstph over the CLK period). EN then rises
+* seq_rst: RST_N released at several CLK phases (review R12; D6). From power-up (benches/inc/board.sp), inputs
+* shorted through their 100 ohm to 0.9 V; RST_N rises at 16 + rstph CLK periods, once the bias has settled (the
+* row sweeps rstph over the CLK period). EN then rises
 * with CHOP on the next rising CLK edge (rtl/chop_clock.sv), a1_core's chop arrives ~t_pwm later through
 * fb_chopper's replica, and the integrators leave their reset. tools/measure.py seq prints the largest |average|
-* of OUTP - OUTN over 1 us windows from 1 us to 12 us (a DC step on the speaker at the start) and the peak PVDD
+* of OUTP - OUTN over 1 us windows from 16 to 38 CLK periods (a DC step on the speaker at the start) and the peak PVDD
 * current. D6: CH_in's crossed switches (PHB: xchin.xs3, xchin.xs4), on while EN = 0 unbootstrapped, turn off at
 * EN's rise and on again at the first chop, with ~t_pwm + the replica's delay to recharge their bootstrap caps.
 * The bench prints their gate-to-input voltage 30 ns into the first chop (chin_boot_first_v, the worse of the two)
@@ -10,27 +11,11 @@
 .include ../cells/jurlo.spice
 .include ../cells/a1_core.spice
 .include ../cells/chop_clock.spice
-.param tclk={1/2.1e6}
 .param rstph=0.25
-* CLK, RST_N and DIV20 as driven on chip (review D11): 200 ohm and 0.5 ns edges
-.param clkduty=0.5
-.param tedge=0.5n
-Vavdd avdd 0 {vdd}
-Vpvdd pvdd_src 0 {pvdd}
-Rpv pvdd_src pvdd 0.05
-Rpg pgnd 0 0.05
-Vcm incm 0 0.9
+.include inc/board.sp
+.param trel={(16+rstph)*tclk}
 Rsp incm inp 100
 Rsn incm inn 100
-Vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {clkduty*tclk-tedge} {tclk})
-Rclk clk_s clk 200
-Vrst rst_s 0 pwl(0 0 {(2+rstph)*tclk} 0 {(2+rstph)*tclk+tedge} {vdd})
-Rrst rst_s rst_n 200
-Vdiv div_s 0 0
-Rdiv div_s div20 200
-Vload outp nl 0
-Rload nl nl2 8
-Lload nl2 outn 44u
 Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 .option trtol=1
 * KLU: the same figures to 5 digits in ~18 % less CPU on the whole circuit (idle bench at tt, tool notes); CI time
@@ -40,7 +25,7 @@ Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 .control
 save v(outp) v(outn) i(vpvdd) v(avdd) v(xdut.en) v(xdut.xa1.phb) v(inp) v(inn)
 save v(xdut.xa1.xchin_xs3_g) v(xdut.xa1.xchin_xs4_g)
-tran 1n 12u 0 1n
+tran 1n 19u 0 1n
 let ipvdd = -i(vpvdd)
 * the first two rises of PHB after EN's rise: the first and second chops that turn the crossed switches on
 let vh = vecmax(v(avdd))/2

@@ -3,7 +3,10 @@
 * CC (between the output and VCTRL) in P2: in steady state Vocm - VCTRL = VCM - VBNR, i.e. the output CM
 * sits at VCM + (VCTRL - VBNR): VBNR must be the sinks' gate voltage at their running current (a1_ota
 * sizes that diode from simulation; 25 mV of CM error when it was sized for the nominal current).
-* While EN = 0, VCTRL is tied to VBNR (a defined DC start; a1_core then holds O1 at VCM and C1 reset).
+* While EN = 0, VCTRL is tied to OUTP, which a1_core joins to OUTN: the sinks are diode-connected on O1's CM
+* and carry exactly the sources' current, so O1 sits at a defined CM (0.78 V at ff_cold) with no current into
+* VCM (review D10: with VCTRL at VBNR and O1 tied to VCM, the sources' and sinks' difference went into the
+* 10 uA VCM follower and dragged VCM to 1.8 V in reset).
 * Switches: lvt transmission gates on the top plates (outputs 0.45-1.35 V, VCM 0.9 V), lvt NMOS on the
 * bottom plates (VCTRL, VBNR ~ 0.6-0.8 V). Minimum size: they only move CS's charge.
 .subckt a1_cmfb OUTP OUTN VCTRL VCM VBNR CLK EN AVDD AGND
@@ -32,8 +35,8 @@ XT3 OUTP SPT P2 P2B AVDD AGND a1_cmfb_tg
 XT4 OUTN SNT P2 P2B AVDD AGND a1_cmfb_tg
 XN3 SPB P2 VCTRL AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN4 SNB P2 VCTRL AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* ---- hold: VCTRL to VBNR while EN = 0 ----
-XNR VCTRL ENB VBNR AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- hold: VCTRL to OUTP while EN = 0 (the sinks diode-connected, see above) ----
+XNR VCTRL ENB OUTP AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends a1_cmfb
 
 * minimum inverter: the pfet twice the nfet (pfet_01v8 is the weaker device)

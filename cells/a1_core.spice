@@ -49,21 +49,17 @@ XCMFB O1P O1N VCTRL VCM VBNR CLK EN AVDD AGND a1_cmfb
 * generator draws at most 30 x 30 um), laid out as a 4 x 8 checkerboard of P and N units
 XC1P SP O1P sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 m=16
 XC1N SN O1N sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 m=16
-* C1 reset while EN = 0 (review R12), as a differential short: O1P-O1N and S_P-S_N joined, O1 held at VCM,
-* VCTRL held at VBNR (in a1_cmfb). Both C1 then hold the same X_cm - VCM (~0.3 V): no differential charge
-* (the integrator cannot wind up on A1's offset), and the CM charge is already the running one, so EN's rise
-* brings no CM step. (A per-side short S-O1 forces O1's CM to X's ~1.22 V during EN = 0: at release the CMFB
-* took ~3 us to bring it back, with A1's PMOS cascodes in triode meanwhile.)
+* C1 reset while EN = 0 (review R12), as a differential short: O1P-O1N and S_P-S_N joined. O1's CM is set by
+* the sinks diode-connected on it (VCTRL tied to O1 in a1_cmfb; review D10: O1 is no longer tied to VCM, which
+* dragged VCM to 1.8 V): 0.78 V at ff_cold against VCM's 0.9 V when running. Both C1 hold the same charge: no
+* differential charge (the integrator cannot wind up on A1's offset); at EN's rise the CMFB takes O1's CM the
+* remaining ~0.1 V to VCM. (A per-side short S-O1 forces O1's CM to X's ~1.22 V during EN = 0: at release the
+* CMFB took ~3 us to bring it back, with A1's PMOS cascodes in triode meanwhile.)
 * lvt transmission gates: O1 ~0.9 V, S ~0.9-1.5 V; W 2 -> ~1 k with C1: 20 ns
 XRON O1P ENB O1N AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XROP O1P EN O1N AVDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRSN SP ENB SN AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRSP SP EN SN AVDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* O1 to VCM: carries only the CM current mismatch of A1 with VCTRL = VBNR (~1 uA at tt)
-XRVPN O1P ENB VCM AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRVPP O1P EN VCM AVDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRVNN O1N ENB VCM AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRVNP O1N EN VCM AVDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends a1_core
 
 * chop gating gates, sized to drive 4 bootstrap PHI inputs (~8 fF) in ~30 ps; NOR pfets 4x, NAND nfets 2x

@@ -5,7 +5,8 @@
 * bridge's own shifter and gates are copied by the lanes) -> two identical lanes per phase:
 *   switch lane: pre-delay (copy of the replica's AVDD tail) -> shifter -> PVDD drivers -> CH_fb gates
 *   replica lane: shifter -> PVDD drivers -> dummy CH_fb gates -> R_FB's RC copy -> PVDD inverter
-*                 -> down to AVDD -> CHOPLV (phi) / CHOPLVB (phi-bar)
+*                 -> down to AVDD -> "this phase's gates are on" (active low)
+*   both replica lanes -> set/reset latch -> CHOPLV and CHOPLVB
 * so CH_fb's commutation (current change at the R_FB far end) and CH_vir's (driven by CHOPLV) line up.
 * phi and phi-bar are built from the same cells. EN = 0: the straight state (CHOP = 0: FBP-OUTN, FBN-OUTP,
 * CHOPLV = 0, CHOPLVB = 1); AVDD absent: the UVLO holds every CH_fb gate off.
@@ -25,6 +26,11 @@
 *    at ff_hot at 0.5 W (benches/power.sp, chfb_vgs_v), against the kit's 5.5 V V_GS for g5v0d10v5.
 .subckt fb_chopper CHOP EN OUTP OUTN FBP FBN CHOPLV CHOPLVB AVDD AGND PVDD PGND
 XUV EN AVDD RUN RUNB PVDD PGND hv_uvlo
+* the replica lanes' own hold: AVDD alone (this UVLO's EN tied to AVDD). While EN = 0 they follow phi = 0 and
+* phi-bar = 1, so the latch below is set (sb = 0, sa = 1) and A1 sees CHOPLV = 0, CHOPLVB = 1: a defined DC
+* state (review D10). Held by EN as well, both lanes would rest at sa = sb = 1, the latch's hold state, with no
+* defined DC value, and before the latch both lines rested at 0, which left A1's sink chopper off.
+XUVA AVDD AVDD RUNA RUNAB PVDD PGND hv_uvlo
 * t_pwm replica: comparator (~10 ns) + bridge (PWM to output 3.2 ns at 50 %, hb_tran) ~ 13 ns from CHOP to
 * CH_fb's commutation. R 75 kohm (w 0.69 l 150, ~343 ohm/sq) into 200 fF: tau 15 ns, ~8 ns to the inverter
 * threshold, plus the lanes' ~3.5 ns (l 120 gave 11.1-11.4 ns in skew.sp)
@@ -40,11 +46,40 @@ XD5 ph phb_x AVDD AGND hv_lvinv wn=1 wp=2
 XD6 ceb ph_x AVDD AGND hv_lvinv wn=1 wp=2
 XD7 ph_x phb AVDD AGND hv_lvinv wn=1 wp=2
 * switch lanes (with the pre-delay) and replica lanes (without), phi and phi-bar alike; their own enable
-* input is tied on (EN acts above), RUNB holds every shifter low while AVDD is absent
+* input is tied on (EN acts above); RUNB holds the switch lanes' shifters low while AVDD is absent or EN = 0,
+* RUNAB the replica lanes' while AVDD is absent
 XPA ph AVDD RUNB ga gab AVDD AGND PVDD PGND VGH VGL fbc_swlane
 XPB phb AVDD RUNB gb gbb AVDD AGND PVDD PGND VGH VGL fbc_swlane
-XRA ph AVDD RUNB CHOPLV AVDD AGND PVDD PGND VGH VGL fbc_replane
-XRB phb AVDD RUNB CHOPLVB AVDD AGND PVDD PGND VGH VGL fbc_replane
+XRA ph AVDD RUNAB sa AVDD AGND PVDD PGND VGH VGL fbc_replane
+XRB phb AVDD RUNAB sb AVDD AGND PVDD PGND VGH VGL fbc_replane
+* CHOPLV/CHOPLVB from the make edge alone (review R7, row skew_asym). FB, and the R_FB current, move when the
+* incoming phase's gates turn on (the outgoing nfets break 0.14-0.34 ns earlier). sa (sb) falls once phi's
+* (phi-bar's) replica gates are on and R_FB's RC copy has followed; the latch turns that one edge into both
+* line edges of a chop and holds through the break-before-make gap (sa = sb = 1). Both chop directions run
+* through the same path with the same edge polarities (g up, RC up, sa down), so the rise/fall differences of
+* the g5 inverter on AVDD and the VGH inverter's threshold move both directions alike at any process and
+* temperature. Before, CH_vir's turn-on came from the outgoing lane's break edge and its turn-off from the
+* make edge through that inverter's slow rising edge: CH_vir's switches overlapped 0.4-0.55 ns, each S current
+* sat at its midpoint meanwhile, and the skew bench's crossing fell anywhere in it (0.3 ns between the P and N
+* sides, of opposite sign in the two directions: skew_asym 0.32-0.33 ns at ss_hot and ff_hot).
+* The first latch output (q on phi's make) turns CH_vir's incoming switches on, the second (qb, one NAND later)
+* the outgoing ones off; with a1_bsw's turn-on slower than its turn-off, CH_vir breaks 0.1-0.22 ns before it
+* makes, the same in both directions (skew.sp, five corners).
+XQA sa qb q AVDD AGND hv_lvnand2 wn=2 wp=2
+XQB sb q qb AVDD AGND hv_lvnand2 wn=2 wp=2
+* sa = sb = 0 only without PVDD (the VGH inverters give 0): nb = 0 then holds CHOPLV = CHOPLVB = 1, every CH_vir
+* and CH_in switch off, as before the latch
+XNA sa nsa AVDD AGND hv_lvinv wn=0.5 wp=1
+XNB sb nsb AVDD AGND hv_lvinv wn=0.5 wp=1
+XNN nsa nsb nb AVDD AGND hv_lvnand2 wn=0.5 wp=1
+* line drivers tapered ~3x a stage into each line's ~0.4 pF (75 fF route, a1_core's gating, a1_ota's chopper
+* gates): rise and fall alike, so the lines keep the latch's order
+XO1 qb nb o1 AVDD AGND hv_lvnand2 wn=2 wp=2
+XO2 o1 o2 AVDD AGND hv_lvinv wn=2 wp=5
+XO3 o2 CHOPLV AVDD AGND hv_lvinv wn=8 wp=20
+XOB1 q nb ob1 AVDD AGND hv_lvnand2 wn=2 wp=2
+XOB2 ob1 ob2 AVDD AGND hv_lvinv wn=2 wp=5
+XOB3 ob2 CHOPLVB AVDD AGND hv_lvinv wn=8 wp=20
 * Gate-drive rails: PVDD - 2 units - VGH - 7 units - VGL - 2 units - PGND, res_high_po w 0.69 l 50 (~25 kohm a
 * unit at ~343 ohm/sq): 275 kohm, 20 uA at 5.5 V. VGH = 9/11 PVDD = 3.7-4.6 V, VGL = 2/11 PVDD. Thevenin
 * ~41 kohm into 20 pF: 0.8 us, well inside a 5 us chop half. A chop draws ~0.15 pF x 4.6 V from each rail
@@ -130,7 +165,8 @@ XL t4 EN RST G GB AVDD AGND PVDD PGND VGH VGL fbc_lane
 
 * replica lane: the same lane into a copy of two CH_fb gate loads, then R_FB's RC copy, a PVDD inverter
 * (threshold PVDD/2: the midpoint of the FB swing, where the R_FB current commutes), a g5 inverter on AVDD
-* (takes the 5 V swing at its gate, gives 0..AVDD), and two AVDD inverters to CHOPLV.
+* (takes the 5 V swing at its gate, gives 0..AVDD), and one AVDD inverter to OUT, which falls when this
+* phase's gates turn on (the make edge; fb_chopper's latch makes CHOPLV/CHOPLVB from the two lanes' OUTs).
 .subckt fbc_replane IN EN RST OUT AVDD AGND PVDD PGND VGH VGL
 XL IN EN RST g gb AVDD AGND PVDD PGND VGH VGL fbc_lane
 * dummy gate loads: two TGs' worth, channels tied to the rail each device passes
@@ -145,6 +181,5 @@ XRR g r1 PGND sky130_fd_pr__res_high_po w=1.41 l=51
 XCR r1 PGND sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 XT0 r1 t0 VGH PGND hv_inv wn=1 wp=2.5
 XT1 t0 t1 AVDD AGND hv_inv wn=1 wp=4
-XT2 t1 t2 AVDD AGND hv_lvinv wn=1 wp=2
-XT3 t2 OUT AVDD AGND hv_lvinv wn=2 wp=4
+XT2 t1 OUT AVDD AGND hv_lvinv wn=1 wp=2
 .ends fbc_replane

@@ -152,7 +152,7 @@ tg 11 cmT3 O1P cmSPT cmP2 cmP2B
 tg 11 cmT4 O1N cmSNT cmP2 cmP2B
 dev 11 cmN3 nl {0.42 0.15 1} {cmSPB cmP2 VCTRL AGND}
 dev 11 cmN4 nl {0.42 0.15 1} {cmSNB cmP2 VCTRL AGND}
-dev 11 cmNR nl {1 0.15 1} {VCTRL cmENB VBNR AGND}
+dev 11 cmNR nl {1 0.15 1} {VCTRL cmENB O1P AGND}
 # row 12: a1_core's chop gating and the C1 reset switches
 inv 12 ENI EN ENB
 dev 12 GANA n {1 0.15 1} {PHA CHOP AGND AGND}
@@ -167,10 +167,6 @@ dev 12 RON nl {2 0.15 1} {O1P ENB O1N AGND}
 dev 12 ROP pl {2 0.35 1} {O1P EN O1N AVDD}
 dev 12 RSN nl {2 0.15 1} {SP ENB SN AGND}
 dev 12 RSP pl {2 0.35 1} {SP EN SN AVDD}
-dev 12 RVPN nl {1 0.15 1} {O1P ENB VCM AGND}
-dev 12 RVPP pl {1 0.35 1} {O1P EN VCM AVDD}
-dev 12 RVNN nl {1 0.15 1} {O1N ENB VCM AGND}
-dev 12 RVNP pl {1 0.35 1} {O1N EN VCM AVDD}
 
 # ports, in a1_core's .subckt order
 set ports {INP INN FBP FBN O1P O1N CHOP CHOPB EN CLK IB VCM AVDD AGND}

@@ -2,6 +2,13 @@
 * Prints per duty: PWM-to-output delay per leg and edge, dead time (opposite power gates' mid-swings) per leg
 * and edge, body-diode conduction per leg and edge (output beyond a rail by 0.3 V), Ron,p and Ron,n from the
 * operating point (DC, PWM high), efficiency of the bridge alone (87 %), PVDD and AVDD current at 50 % (idle).
+* Also per duty the power devices' stress as power.sp defines it (bridge_vgs_v: gate to the nearer channel terminal,
+* forward; bridge_vgoff_v: gate to the farther terminal, reverse; bridge_vds_v), the power gates' held levels
+* (gp_low_v: lowest GP, gn_high_v: highest GN, both of OUTP's leg) and the means of the gate rails VGL, VGH; and
+* last, with EN = 0 (operating point; the coil's pre-charge source still drives its current through the two low
+* sides), the PVDD current and OUTP's low-side gate, which then rests at PVDD (the rails' divider is off).
+* At 87 % the coil's ~0.41 A flows back through OUTN's pfet and OUTP's nfet in the short phase: the
+* reverse-current case of the stress rows.
 * The coil is pre-charged: a series source vb holds the period-start current in the operating point and
 * steps to 0 V within 1 ns (80 uA of change), so the mean current is right from the first period (L/R is 5 us otherwise).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -23,7 +30,8 @@ VAVDD AVDD 0 {vdd}
 VPVDD pvdds 0 {pvdd}
 RPV pvdds PVDD 0.05
 RPG PGND 0 0.05
-VEN EN 0 {vdd}
+.param ven={vdd}
+VEN EN 0 {ven}
 * PWM high from the period start to duty*per; PWMB its complement; 100 ps edges
 VPWM PWM 0 pulse({vdd} 0 {duty*per} 100p 100p {(1-duty)*per-100p} {per})
 VPWMB PWMB 0 pulse(0 {vdd} {duty*per} 100p 100p {(1-duty)*per-100p} {per})
@@ -36,7 +44,7 @@ VB l2 OUTN pwl(0 {vb0} 1n 0)
 BDP dp 0 v = (v(OUTP) < -0.3 || v(OUTP) > v(PVDD) + 0.3) ? 1 : 0
 BDN dn 0 v = (v(OUTN) < -0.3 || v(OUTN) > v(PVDD) + 0.3) ? 1 : 0
 .save v(PWM) v(PWMB) v(OUTP) v(OUTN) v(PVDD) v(PGND) v(pvdds) v(AVDD) v(dp) v(dn) i(VPVDD) i(VAVDD) i(VB)
-+ v(xhb.xlp.GP) v(xhb.xlp.GN) v(xhb.xln.GP) v(xhb.xln.GN)
++ v(xhb.xlp.GP) v(xhb.xlp.GN) v(xhb.xln.GP) v(xhb.xln.GN) v(xhb.vgl) v(xhb.vgh)
 .control
 set num_threads=1
 option method=gear
@@ -137,6 +145,45 @@ foreach d 0.5 0.87
   if $d = 0.87
     echo "eff_pct = $&eff"
   end
+  * stress of the four power devices over periods 3 and 4 (power.sp's definitions)
+  let vgs = 0
+  let vgoff = 0
+  let vds = 0
+  let w = (time ge t0) * (time le t1)
+  set so = ( OUTP OUTN )
+  set sgn = ( xhb.xlp.GN xhb.xln.GN )
+  set sgp = ( xhb.xlp.GP xhb.xln.GP )
+  foreach i 1 2
+    let o = v($so[$i])
+    let gn = v($sgn[$i])
+    let gp = v($sgp[$i])
+    let lo = (o + v(PGND) - abs(o - v(PGND))) / 2
+    let hi = (o + v(PVDD) + abs(o - v(PVDD))) / 2
+    let lon = (o + v(PVDD) - abs(o - v(PVDD))) / 2
+    let hin = (o + v(PGND) + abs(o - v(PGND))) / 2
+    let vgs = max(vgs, max(vecmax(w * (gn - lo)), vecmax(w * (hi - gp))))
+    let vgoff = max(vgoff, max(vecmax(w * (hin - gn)), vecmax(w * (gp - lon))))
+    let vds = max(vds, max(vecmax(w * (hin - lo)), vecmax(w * (hi - lon))))
+  end
+  echo "bridge_vgs_v = $&vgs"
+  echo "bridge_vgoff_v = $&vgoff"
+  echo "bridge_vds_v = $&vds"
+  meas tran gpl min v(xhb.xlp.GP) from=$&t0 to=$&t1
+  meas tran gnh max v(xhb.xlp.GN) from=$&t0 to=$&t1
+  meas tran vglm avg v(xhb.vgl) from=$&t0 to=$&t1
+  meas tran vghm avg v(xhb.vgh) from=$&t0 to=$&t1
+  echo "gp_low_v = $&gpl"
+  echo "gn_high_v = $&gnh"
+  echo "vgl_v = $&vglm"
+  echo "vgh_v = $&vghm"
 end
+* EN = 0: both legs held low, the gate rails' divider off
+alterparam ven=0
+reset
+op
+let ipoff = -1e6 * i(VPVDD)
+let gnoff = v(xhb.xlp.GN)
+echo "i_pvdd_en0_ua = $&ipoff"
+echo "gn_en0_v = $&gnoff"
 .endc
 .end

@@ -148,3 +148,45 @@ Runs named here are README.md's (M1, L1, E1, C1).
   1 pF within 10 ns of their CLK edge, and RST_N and DIV20 arriving 1-100 ns after CLK's rise. It uses the
   sky130hd Liberty at ss_100C_1v60 and ff_n40C_1v95 (CORNERS = slow fast) with a 5 % derate in the SDC
   (flow/chop_clock/). L1: routed with 0 violations, setup +4.315 ns, hold +0.104 ns.
+
+## Power-up start and the fourth cut's cells (issue 12)
+
+Runs named here: P1 (a scratch copy of benches/psrr.sp cut to 12 us that saves the latch nodes, nominal, by
+`signoff sim` at ss_cold and ff_hot), P0 (the same cut to 16 us at ss_cold, tt and ff_hot, RST_N released at
+3.45 us), E3a/E3b (review E3's points, below) and the sign-off run of this issue (README.md).
+
+- **Every whole-circuit bench starts from power-up** (benches/inc/board.sp): AVDD, PVDD and the input common
+  mode ramp from 0 V over 2 us, CLK starts at 6 CLK periods, RST_N is released mid-phase at 16.25 CLK periods
+  (7.74 us). The operating point at t = 0 is the unpowered circuit's, which ngspice solves directly or by dynamic
+  gmin stepping; the records still start at 25 us, counted from t = 0. psrr, power, idle, psrr_div20 and loopgain
+  include it; seq_rst includes it and sets its own release (16 + rstph CLK periods); seq_avdd keeps its own
+  sources (AVDD drops out 9.4 us after the first release) and seq_pvdd its own (AVDD absent). idle's window moved
+  to 25-45 us so that it, too, starts 25 us in.
+- **Why 7.74 us.** VCM settles slowest of the bias outputs: in P0 it read 0.72 of 0.85 V at 3.4 us and 0.845 V at
+  7 us at ss_cold (0.807 of 0.905 V at tt, 0.896 of 0.958 V at ff_hot at 3.4 us), while the bias currents are
+  steady by 2 us. A release at 3.45 us (the first choice, E3's trial) started the loop on a VCM 0.13 V low.
+- **Review E3 on the revised cells.** The fourth cut's cells (docs/unlanded/fourth-cut.patch, now in cells/) from
+  power-up at the two points that stalled before: E3a, the psrr deck cut to 16 us at ss_cold, both samples:
+  dynamic gmin stepping, then the transient ran through; E3b, seq_avdd at tt: dynamic gmin stepping, 24.9 us run
+  through, out_avg 38.7 mV, ipvdd_pk 584 mA (both `signoff sim` on a copy of the tree, RST_N at 3.45 us). So the
+  fourth cut lands with the power-up.
+
+The state each latch and held node reaches from power-up, read 20 ns before RST_N's release (7.72 us) in P1 (the
+psrr bench prints the same as pu_*_v figures at every corner and sample):
+
+| latch or node | ss_cold | ff_hot | set by |
+|---|---|---|---|
+| chop_clock's CHOP, EN | 0, 0 | 0, 0 | RST_N low (asynchronous reset) |
+| hbridge's UVLO RUN; both level shifters; OUTP, OUTN | 0; 0; 0 V | 0; 0; 0 V | EN = 0 opens the UVLO's pull-down; RUNB holds each shifter's output low; low sides on |
+| fb_chopper's UVLO RUN; CH_fb's gates GA, GB | 0; 0 V | 0; 0 V | EN = 0; RUNB holds the lanes' shifters, so every CH_fb switch is off |
+| replica lanes CHOPLV, CHOPLVB | 0, 1.7 V | 0, 1.9 V | their own AVDD UVLO: phi = 0, phi-bar = 1 while EN = 0 (D10 fix 1) |
+| a1_core's PHA, PHB | 0, 1.7 V | 0, 1.9 V | EN = 0 through a1_core's gating gates |
+| CH_in's crossed switches (PHB) gate | 0.75 V | 1.16 V | on and not bootstrapped while EN = 0 (review D6); the straight ones off |
+| A1: O1 differential, common mode | 0, 0.78 V | 0, 0.81 V | O1's reset switch; the CM control tied to O1 in reset (D10 fix 2) |
+| A2: O2 differential, common mode | 0, 0.845 V | 0, 0.956 V | EN = 0 shorts A2; its CMFB to VCM |
+| carrier: TRIP - TRIN, common mode | 0, 0.843 V | 0, 0.964 V | RST_N shorts C_t |
+| VCM (final value) | 0.846 (0.851) V | 0.959 (0.958) V | the bias cell's start-up, then the VCM buffer |
+| comparator's PWM | 1 | 0 | not by reset: its own imbalance at zero input (A2 and the carrier both held); the bridge gates PWM with EN, so it reaches nothing until the carrier runs |
+
+During the ramp, below ~1 V of AVDD (0.5 us at ss_cold: AVDD 0.43 V, PVDD 1.13 V), the UVLOs are not yet held and
+both outputs float together at ~0.2 V (no differential); from 1 us every held node above is at its value.

@@ -378,3 +378,24 @@ A2 CMFB failure below is not shown either.
   Fix: a stepping failure followed by a completed stepping of the same operating point is accepted. A point that
   no stepping finds, or that needs the transient fallback, still voids the run
   (tests/test_model_params.py).
+
+## Issue 12: the power-up start and the fourth cut's cells
+- **D10 seen again from power-up (second cut).** The first power-up runs of the second cut's cells (the psrr deck
+  cut to 6 us, ss_cold and ff_hot, both samples; RST_N at 3.45 us) reached a plain operating point by dynamic gmin
+  stepping, and showed the two reset states that review D10 names: VCM at 1.62-1.78 V in reset and CHOPLV =
+  CHOPLVB = 0. Fix: the fourth cut's cells (docs/unlanded/fourth-cut.patch: the replica lanes' own AVDD UVLO,
+  A1's CM control tied to O1 in reset), which the power-up start lets land (docs/design.md, review E3).
+- **RST_N released before the bias had settled.** The first release, 1.25 CLK periods after CLK's start (3.45 us,
+  as in the review's E3 trial), came while VCM was 0.72 of 0.85 V at ss_cold (P0). Cause: VCM settles slowest of
+  the bias outputs, over ~7 us from the ramp's start. Fix: RST_N released at 16.25 CLK periods (7.74 us), VCM then
+  within 0.5 % at ss_cold, tt and ff_hot; the records still start at 25 us.
+- **Bench slip: the latch prints named the UVLO's inner node** (xdut.xhb.xuv.run); RUN is a net of hbridge and
+  fb_chopper (xdut.xhb.run, xdut.xfbc.run), and ngspice's failed `save` voided the cut runs. Fixed in psrr.sp.
+- **Tool slip: tools/runtime.py's first runs stopped at "Fatal: Dsub = -0.197 is negative"** in one of A2's
+  mismatch-drawn devices. Cause: it ran the sign-off's run.sp without signoff's ngspice start-up file (which sets
+  ngbehavior=hsa and the other options of the sign-off's runs). Fix: runtime.py takes the run's spice folder and
+  points SPICE_USERINIT_DIR at it.
+- **Tried: a tighter reltol for the record window only.** A `.control` `stop when time > 5u`, `option reltol=1e-6`,
+  `delete all`, `resume` on a test RC circuit gave 90 timepoints, the same as without the option (958 with reltol
+  1e-6 from the start): ngspice does not take a changed reltol into a running transient, so the settling cannot
+  run at reltol 1e-3 and the record at 1e-4 in one run.
