@@ -25,10 +25,10 @@ Rsp sp inp 100
 Rsn sn inn 100
 * the circuit, as cells/jurlo.spice wires it
 xbias ib_a1 ib_a2 ib_cmp ib_tri vcm avdd 0 bias
-xlogic clk rst_n div20 chop en avdd 0 chop_clock
+xlogic clk rst_n div20 chop en trel avdd 0 chop_clock
 xa1 inp inn fbp fbn o1p o1n choplv choplvb en clk ib_a1 vcm avdd 0 a1_core
 xa2 o1p o1n o2p o2n en ib_a2 vcm avdd 0 a2
-xtri clk rst_n trip trin vcm ib_tri avdd 0 carrier
+xtri clk trel trip trin vcm ib_tri avdd 0 carrier
 xcmp o2p o2n trip trin pwm pwmb ib_cmp avdd 0 comparator
 xhb pwm pwmb en outp outn avdd 0 pvdd pgnd hbridge
 xfbc chop en fbx_p fbx_n fbp fbn choplv choplvb avdd 0 pvdd pgnd fb_chopper
@@ -36,6 +36,7 @@ xfbc chop en fbx_p fbx_n fbp fbn choplv choplvb avdd 0 pvdd pgnd fb_chopper
 CWCLK clk 0 120f
 CWEN en 0 120f
 CWCHOP chop 0 60f
+CWTREL trel 0 45f
 CWCLV choplv 0 75f
 CWCLVB choplvb 0 75f
 CWPWM pwm 0 75f

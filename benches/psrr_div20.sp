@@ -17,6 +17,9 @@ Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 * ~1.1 ns early; 14 of 105 such edges, all at PVDD < 4.93 V, read as 63.96 dB at tt. 1 ns alone still let one
 * deck shift every edge; 1 ns with trtol 1 placed every edge (3.2 ns PWM to output) at the same run time.
 .option trtol=1
+* reltol 3e-4 (default 1e-3) lifts the record's floor (review D9, E4): at tt, sample 1, its bins read 98.0 dB
+* under the ripple against 81.1 at 1e-3, for 1.4x the timepoints (docs/runtime.md, make runtime)
+.option reltol=3e-4
 * KLU: the same figures to 5 digits in ~18 % less CPU on the whole circuit (idle bench at tt, tool notes); CI time
 .option klu
 .control

@@ -1,11 +1,13 @@
 * seq_rst: RST_N released at several CLK phases (review R12; D6). From power-up (benches/inc/board.sp), inputs
 * shorted through their 100 ohm to 0.9 V; RST_N rises at 16 + rstph CLK periods, once the bias has settled (the
-* row sweeps rstph over the CLK period). EN then rises
-* with CHOP on the next rising CLK edge (rtl/chop_clock.sv), a1_core's chop arrives ~t_pwm later through
-* fb_chopper's replica, and the integrators leave their reset. tools/measure.py seq prints the largest |average|
-* of OUTP - OUTN over 1 us windows from 16 to 38 CLK periods (a DC step on the speaker at the start) and the peak PVDD
-* current. D6: CH_in's crossed switches (PHB: xchin.xs3, xchin.xs4), on while EN = 0 unbootstrapped, turn off at
-* EN's rise and on again at the first chop, with ~t_pwm + the replica's delay to recharge their bootstrap caps.
+* row sweeps rstph over the CLK period). The carrier's release TREL then rises on the second rising CLK edge (the
+* reset synchroniser, rtl/chop_clock.sv: 18 CLK periods in at every rstph), EN 3 CLK periods later and CHOP's
+* first edge 1 period after EN; a1_core's chop arrives ~t_pwm later through fb_chopper's replica, and the
+* integrators leave their reset. The run ends at 21.5 us, past the second chop (~20.5 us).
+* tools/measure.py seq prints the largest |average| of OUTP - OUTN over 1 us windows from 16 to 44 CLK periods (a
+* DC step on the speaker at the start) and the peak PVDD current. D6: CH_in's crossed switches (PHB: xchin.xs3,
+* xchin.xs4), on while EN = 0 unbootstrapped, turn off at EN's rise and on again at the first chop, with ~t_pwm +
+* the replica's delay to recharge their bootstrap caps.
 * The bench prints their gate-to-input voltage 30 ns into the first chop (chin_boot_first_v, the worse of the two)
 * and into the second (chin_boot_second_v), and the ratio (chin_boot_ratio).
 .include ../cells/jurlo.spice
@@ -25,7 +27,7 @@ Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 .control
 save v(outp) v(outn) i(vpvdd) v(avdd) v(xdut.en) v(xdut.xa1.phb) v(inp) v(inn)
 save v(xdut.xa1.xchin_xs3_g) v(xdut.xa1.xchin_xs4_g)
-tran 1n 19u 0 1n
+tran 1n 21.5u 0 1n
 let ipvdd = -i(vpvdd)
 * the first two rises of PHB after EN's rise: the first and second chops that turn the crossed switches on
 let vh = vecmax(v(avdd))/2

@@ -12,8 +12,13 @@
 *   with each R_t removed that (gain and efficiency at 48 and 52 % within 0.04 dB and 0.02 % of each other),
 *   with it the whole circuit's PSRR at tt fell to 57.4 dB, the 40 and 60 kHz bins at 88 and 67 uV
 *   (docs/failures.md; its mode (R_t + R_leak) C_s ~ 35 us is the suspect, not shown), so it is not in this cell.
-*   RST_N = 0 shorts each C_t (the outputs sit at the virtual grounds, the start value), with the drives cut
-*   off and R_t's ends held at VCM.
+*   TREL = 0 (reset) shorts each C_t (the outputs sit at the virtual grounds, the start value), with the drives
+*   cut off and R_t's ends held at VCM. Start (chop_clock raises TREL on a rising CLK edge, the bottom peak): for
+*   the first half period only DP drives and DN stays held at VCM, so TRIP - TRIN rises at half slope from 0 to
+*   the top peak and the differential mean starts at ~0 (a full-slope start from 0 at a peak starts it a whole
+*   peak off). A latch releases DN at CLK's next fall; until then a cross-connected pair of leaks gives back what
+*   the leaks and the OTA's finite gain take from the half-slope ramp, and a sink holds the virtual grounds'
+*   common mode. Released while CLK is low, both drives start at once.
 *   Current: 10 (IB) + 40 (OTA) + 20 (CMFB) uA static, plus the clock inverters' switching.
 
 * ---------------------------------------------------------------------------------------------
@@ -92,7 +97,7 @@ XMRN VGP RSTB TRIN AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0
 .ends carrier_net
 
 * ---------------------------------------------------------------------------------------------
-.subckt carrier CLK RST_N TRIP TRIN VCM IB AVDD AGND
+.subckt carrier CLK TREL TRIP TRIN VCM IB AVDD AGND
 * clock drive: two inverters give DP (in phase with CLK), three give DN (inverse); the one-inverter skew
 * (~40 ps) is symmetric at both edges, so it leaves no differential mean
 XI1 CLK K1 AVDD AGND carrier_inv
@@ -100,17 +105,49 @@ XI2 K1 DPI AVDD AGND carrier_inv
 XI3 CLK K3 AVDD AGND carrier_inv
 XI4 K3 K4 AVDD AGND carrier_inv
 XI5 K4 DNI AVDD AGND carrier_inv
-XIR RST_N RSTB AVDD AGND carrier_inv
+XIR TREL RSTB AVDD AGND carrier_inv
 XIR2 RSTB RSTD AVDD AGND carrier_inv
+* DN's release latch: RDN = 1 once TREL is high and CLK low. Cleared and set through RSTD, two inverters after
+* TREL: TREL comes with CLK's rise, and K6 must be low before the set stack sees it
+XI6 CLK K6 AVDD AGND carrier_inv
+XLR NX RSTD AVDD AVDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLS1 NX RSTD NS AGND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLS2 NS K6 AGND AGND sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLI NX RDN AVDD AGND carrier_inv
+* keeper: W 0.42 L 1, ~1/20 of the set stack and ~1/6 of XLR
+XLKP NX RDN AVDD AVDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLKN NX RDN AGND AGND sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIRN RDN RDNB AVDD AGND carrier_inv
 * reset: the drives are cut off and R_t's ends held at VCM, so no current flows through R_t while C_t is
-* shorted. The series gates (Wn 2 / Wp 4, ~0.4 kohm, the same on both sides) add ~0.4 % to R_t.
+* shorted. The series gates (Wn 2 / Wp 4, ~0.4 kohm, the same on both sides) add ~0.4 % to R_t. DN's gates
+* follow the latch.
 XTDPN DPI RSTD DP AGND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTDPP DPI RSTB DP AVDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTDNN DNI RSTD DN AGND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTDNP DNI RSTB DN AVDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHDP DP RSTB VCM AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHDN DN RSTB VCM AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTDNN DNI RDN DN AGND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTDNP DNI RDNB DN AVDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* holds: W 8, so that a residual current in the first half period drops little of the half drive; DP's the same
+* for symmetry
+XHDP DP RSTB VCM AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=2.32 as=2.32 pd=12.6 ps=12.6
+XHDN DN RDNB VCM AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=2.32 as=2.32 pd=12.6 ps=12.6
 XNET DP DN VGP VGN TRIP TRIN RSTB AGND carrier_net
+* cross-connected leaks, on until DN is released: TRIP to VGP and TRIN to VGN give back the differential current
+* that R_leak (C dD/dt = ... - D/R_leak + D/R_x) and the OTA's finite gain (its input error, ~45 mV per V of D,
+* through R_t) take from the half-slope ramp: -21 mV of mean at tt without them. R_leak's device, 420 squares
+* (~280 kohm) set by simulation at tt (R_leak's own 1167 cancel R_leak alone)
+XRXP TRIP XP AGND sky130_fd_pr__res_high_po w=0.5 l=420
+XSXP XP RDNB VGP AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRXN TRIN XN AGND sky130_fd_pr__res_high_po w=0.5 l=420
+XSXN XN RDNB VGN AGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the first half period's common-mode sink: DP alone puts (AVDD - VG)/R_t of common-mode current into the virtual
+* grounds; 2 R_t from each to AGND takes it back, so their common mode stays at VCM (else it rose ~0.25 V: the
+* pair's drains then ran it into triode, and DN's hold pushed ~2.5 uA into VCM; -20 mV of mean at tt). On
+* while TREL = 1 (RSTD) and DN is held (RDNB); 615 squares of R_t's device
+XRCP VGP CP AGND sky130_fd_pr__res_high_po w=1 l=615
+XSCP1 CP RDNB CP2 AGND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCP2 CP2 RSTD AGND AGND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRCN VGN CN AGND sky130_fd_pr__res_high_po w=1 l=615
+XSCN1 CN RDNB CN2 AGND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCN2 CN2 RSTD AGND AGND sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * OTA: TRIP = OP is driven from VGN (its inverting input); its CM sense CMS drives its CMFB pair (CMSG)
 XOTA VGP VGN TRIP TRIN IB VCM CMS CMS AVDD AGND carrier_ota
 .ends carrier

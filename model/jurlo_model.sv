@@ -2,7 +2,8 @@
 // jurlo_model.sv: Jurlo's real-number model, the blocks wired as cells/jurlo.spice
 // ---------------------------------------------------------------------------------------------------------------
 // The loop: a1_core (CH_in, R_IN, R_FB, CH_vir, A1, C1) -> a2 -> comparator against the carrier -> hbridge ->
-// speaker, fed back through fb_chopper's sense lines and CH_fb; rtl/chop_clock.sv itself makes CHOP and EN.
+// speaker, fed back through fb_chopper's sense lines and CH_fb; rtl/chop_clock.sv itself makes CHOP, EN and the
+// carrier's release TREL.
 // Every parameter is a plusarg +name=value in SI units, written by tools/model_params.py from block
 // simulations at the run's corner; a missing one stops the model.
 module jurlo_model #(
@@ -60,7 +61,8 @@ module jurlo_model #(
   end
 
   // ---- logic ----
-  chop_clock u_logic (.CLK(clk), .RST_N(rst_n), .DIV20(div20), .CHOP(chop), .EN(en));
+  logic trel;
+  chop_clock u_logic (.CLK(clk), .RST_N(rst_n), .DIV20(div20), .CHOP(chop), .EN(en), .TREL(trel));
 
   // ---- choppers' timing: CH_vir and A1's choppers, CH_in (both from CHOPLV), CH_fb (its own lanes) ----
   real w_vir, w_in, w_fb;
@@ -91,7 +93,7 @@ module jurlo_model #(
       .o2_d(o2_d));
 
   carrier #(.DT(DT), .TCLK(TCLK)) u_tri (
-      .tick(tick), .clk(clk), .rst_n(rst_n), .pk(tri_pk), .tau(tri_tau), .mean(tri_mean), .tri_d(tri_d));
+      .tick(tick), .clk(clk), .rel(trel), .pk(tri_pk), .tau(tri_tau), .mean(tri_mean), .tri_d(tri_d));
 
   comparator #(.DT(DT)) u_cmp (
       .tick(tick), .t(t), .o2_d(o2_d), .tri_d(tri_d), .td(cmp_td), .hys(cmp_hys), .vos(cmp_vos), .pwm(pwm), .t_edge(t_pwm));

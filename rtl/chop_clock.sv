@@ -8,7 +8,10 @@
 //              and falls on a falling one, so successive chops land on alternate top and bottom carrier peaks.
 //   DIV20 = 1: high for 10 and low for 10 periods (f_clk/20 = 105 kHz), rising edges only (test setting).
 // DIV20 is synchronised and takes effect only when the count wraps, so a change never shortens a CHOP phase.
-// EN rises with the first CHOP edge after reset, on a rising CLK edge (a carrier peak).
+// Reset and release: RST_N clears everything at once; its release passes two rising-edge flops, and the second
+// one is TREL, the carrier's release and the reset of the rest. TREL rises on a rising CLK edge, the carrier's
+// bottom peak, where cells/carrier.spice starts its half-slope first half period; EN rises 3 CLK periods later and
+// CHOP's first edge 1 period after EN, both on rising edges (carrier peaks).
 // DIV20 has a pull-down at the pin (cells/jurlo.spice): a floating pin reads 0, as `=== 1'b1` reads it here.
 `timescale 1ns / 1ps
 module chop_clock (
@@ -16,8 +19,10 @@ module chop_clock (
     input  logic RST_N,
     input  logic DIV20,
     output logic CHOP,
-    output logic EN
+    output logic EN,
+    output logic TREL
 );
+  logic       rst_s1;    // reset synchroniser, first flop (TREL is the second)
   logic [4:0] cnt;
   logic       mode;      // divide by 20 while 1; changes only at the wrap
   logic       div_s1, div_s2;
@@ -29,7 +34,17 @@ module chop_clock (
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      cnt    <= 5'd20;    // the first rising edge after reset wraps: CHOP and EN rise there
+      rst_s1 <= 1'b0;
+      TREL   <= 1'b0;
+    end else begin
+      rst_s1 <= 1'b1;
+      TREL   <= rst_s1;
+    end
+  end
+
+  always_ff @(posedge CLK or negedge TREL) begin
+    if (!TREL) begin
+      cnt    <= 5'd17;    // 18, 19 (EN), 20, then the wrap: EN 3 and CHOP 4 CLK periods after TREL
       mode   <= 1'b0;
       div_s1 <= 1'b0;
       div_s2 <= 1'b0;
@@ -38,11 +53,11 @@ module chop_clock (
     end else begin
       div_s1 <= DIV20 === 1'b1;
       div_s2 <= div_s1;
+      if (cnt == 5'd19) EN <= 1'b1;
       if (cnt == last) begin
         cnt  <= 5'd0;
         mode <= div_s2;
         hi   <= 1'b1;
-        EN   <= 1'b1;
       end else begin
         cnt <= cnt + 5'd1;
         if (cnt + 5'd1 == fall) hi <= 1'b0;
@@ -50,8 +65,8 @@ module chop_clock (
     end
   end
 
-  always_ff @(negedge CLK or negedge RST_N) begin
-    if (!RST_N) lo <= 1'b0;
+  always_ff @(negedge CLK or negedge TREL) begin
+    if (!TREL) lo <= 1'b0;
     else lo <= (cnt == 5'd10) && !mode;
   end
 

@@ -9,8 +9,11 @@
 //           bottom in /21 and at the top in /20; successive /21 edges alternate top, bottom
 //   div20   a period's ratio is a DIV20 value held within 3 CLK periods before its start (the reset value 0 too,
 //           just after a release); DIV20 steady over that window sets it. Changes: a fixed-seed list of steps
-//   enable  EN rises within 4 CLK periods of a release on the step of CHOP's first edge (rising, at the top) and
-//           stays high; reset asserted mid-run holds CHOP and EN low from the next sample
+//   release TREL rises on the second rising CLK edge after RST_N's release; the carrier, released by it, sits at
+//           its mean until then, reaches a steady peak (within 0.1 %) at the next falling edge and averages its
+//           mean (within 0.1 % of the peak) over the carrier period that follows
+//   enable  EN rises 3 CLK periods after TREL with CHOP low, CHOP's first edge (rising, at the top) 1 period
+//           after EN, and EN stays high; reset asserted mid-run holds CHOP, EN and TREL low from the next sample
 // Prints one line per failure (the first 100), then "checks = N" and "failures = N".
 `timescale 1ns / 1ps
 module tb_logic;
@@ -21,16 +24,17 @@ module tb_logic;
   localparam int PH21 = 21 * HALF;           // /21 phase
   localparam int PH20 = 20 * HALF;           // /20 phase
   localparam int WIN = 3 * P;                // DIV20 window before a wrap
-  localparam int EN_MAX = 4 * P;             // EN latency bound after a release
+  localparam int EN_MAX = 5 * P;             // EN latency bound after a release: TREL within 2, EN 3 later
+  localparam real PK = 0.25;                 // the carrier's peak
   localparam int SEED = 32'h1ab5_c0de;
 
   logic tick = 1'b0, clk = 1'b0, rst_n = 1'b0, div20 = 1'b0;
-  logic chop, en;
+  logic chop, en, trel;
   real  tri_d;
   int   step = 0;                            // index of the last rising tick
 
-  chop_clock dut (.CLK(clk), .RST_N(rst_n), .DIV20(div20), .CHOP(chop), .EN(en));
-  carrier #(.DT(DT), .TCLK(TCLK)) u_tri (.tick(tick), .clk(clk), .rst_n(rst_n), .pk(0.25), .tau(3e-6), .mean(0.0),
+  chop_clock dut (.CLK(clk), .RST_N(rst_n), .DIV20(div20), .CHOP(chop), .EN(en), .TREL(trel));
+  carrier #(.DT(DT), .TCLK(TCLK)) u_tri (.tick(tick), .clk(clk), .rel(trel), .pk(PK), .tau(3e-6), .mean(0.0),
                                          .tri_d(tri_d));
 
   always #1 tick = ~tick;
@@ -55,7 +59,10 @@ module tb_logic;
 
   // ---- checker (mid-step samples)
   bit     hist [0:1023];                      // DIV20 at each sample, by step mod 1024
-  bit     rst_q = 1'b0, chop_q = 1'b0, en_q = 1'b0;
+  bit     rst_q = 1'b0, chop_q = 1'b0, en_q = 1'b0, trel_q = 1'b0, clk_q = 1'b0;
+  int     rises = 0;                          // rising CLK edges since the last release
+  int     trel_step = -1, en_step = -1;       // since that release
+  real    x_sum = 0.0;
   real    x_q = 0.0;
   int     rel = -1;                           // step of the last release
   int     last_edge = -1, last_rise = -1;     // since that release
@@ -109,25 +116,53 @@ module tb_logic;
     pend = 1'b0;
 
     if (!rst_n) begin
-      // in reset: CHOP and EN low from the first sample
+      // in reset: CHOP, EN and TREL low from the first sample
       if (rst_q) begin
         resets++;
-        check(!chop && !en, $sformatf("CHOP = %b, EN = %b at the first sample in reset", chop, en));
-      end else if (chop || en) fail($sformatf("CHOP = %b, EN = %b in reset", chop, en));
+        check(!chop && !en && !trel, $sformatf("CHOP = %b, EN = %b, TREL = %b at the first sample in reset", chop,
+                                               en, trel));
+      end else if (chop || en || trel) fail($sformatf("CHOP = %b, EN = %b, TREL = %b in reset", chop, en, trel));
       last_edge = -1;
       last_rise = -1;
       en_up = 1'b0;
     end else begin
-      if (!rst_q) rel = step;
-      // EN: rises with the first edge, then stays
+      if (!rst_q) begin
+        rel = step;
+        rises = 0;
+        trel_step = -1;
+        en_step = -1;
+      end
+      if (clk && !clk_q) rises++;
+      // TREL: on the second rising CLK edge, then stays; the carrier held at its mean until then
+      if (trel && !trel_q) begin
+        check(clk && !clk_q && rises == 2 && trel_step < 0,
+              $sformatf("TREL rises %0d steps after the release, at rising CLK edge %0d", step - rel, rises));
+        trel_step = step;
+      end
+      if (!trel && trel_q) fail("TREL falls out of reset");
+      if (trel_step < 0 || step == trel_step)
+        check(tri_d == 0.0, $sformatf("the carrier at %g V before TREL, not at its mean", tri_d));
+      // the carrier's start: a steady peak at the first falling edge, then the mean over one carrier period
+      if (trel_step >= 0 && step == trel_step + HALF) begin
+        check(tri_d < -PK * 0.999 && tri_d > -PK * 1.001,
+              $sformatf("the carrier's first peak %g V, want %g", tri_d, -PK));
+        x_sum = 0.0;
+      end
+      if (trel_step >= 0 && step > trel_step + HALF && step <= trel_step + HALF + P) x_sum += tri_d;
+      if (trel_step >= 0 && step == trel_step + HALF + P)
+        check(x_sum / P < PK * 1e-3 && x_sum / P > -PK * 1e-3,
+              $sformatf("the carrier's mean %g V over its first period after release", x_sum / P));
+      // EN: 3 CLK periods after TREL, with CHOP low, then stays
       if (en && !en_q) begin
-        check(!en_up && last_edge < 0 && chop && !chop_q,
-              "EN rises on a step with no first CHOP edge");
+        check(!en_up && last_edge < 0 && !chop, "EN rises after a CHOP edge or with CHOP high");
+        check(trel_step >= 0 && step - trel_step == 3 * P,
+              $sformatf("EN rises %0d steps after TREL, want %0d", step - trel_step, 3 * P));
         check(step - rel <= EN_MAX, $sformatf("EN rises %0d steps after the release", step - rel));
         en_up = 1'b1;
+        en_step = step;
       end
       if (!en && en_q) fail("EN falls out of reset");
-      if (!en_up && step - rel == EN_MAX + 1) check(1'b0, "EN not up 4 CLK periods after the release");
+      if (!en_up && step - rel == EN_MAX + 1) check(1'b0, "EN not up 5 CLK periods after the release");
       if (!en_up && chop && !chop_q) fail("CHOP rises before EN");
 
       if (chop != chop_q) begin
@@ -138,7 +173,10 @@ module tb_logic;
         pend_gap = last_edge < 0 ? 0 : int'(step - last_edge);
         pend_x0 = x_q;
         pend_x1 = tri_d;
-        if (last_edge < 0) check(chop && en, "CHOP's first edge after a release falls, or EN is low at it");
+        if (last_edge < 0) begin
+          check(chop && en, "CHOP's first edge after a release falls, or EN is low at it");
+          check(step - en_step == P, $sformatf("CHOP's first edge %0d steps after EN, want %0d", step - en_step, P));
+        end
         else begin
           check(pend_gap == PH21 || pend_gap == PH20,
                 $sformatf("CHOP %0s phase of %0d steps (%.2f CLK periods)", chop ? "low" : "high", pend_gap,
@@ -172,6 +210,8 @@ module tb_logic;
     rst_q = rst_n;
     chop_q = chop;
     en_q = en;
+    trel_q = trel;
+    clk_q = clk;
     x_q = tri_d;
   end
 

@@ -7,9 +7,10 @@
 * Run 1: RST_N released mid-phase of CLK as in psrr.sp: tri_pk, half the peak-to-peak of TRIP - TRIN, and
 *   tri_mean, its mean, both over the carrier period ending at 25 us (psrr.sp's window for tri_dmean_mv). Step
 *   limit 0.25 ns: the mean read 0.82, 0.85, 0.61 and -0.11 mV at 0.125, 0.25, 0.5 and 1 ns (tt, nominal).
-* Run 2: released on a rising CLK edge, where the running triangle sits at its bottom peak, so the differential
-*   mean starts about tri_pk off and decays with the leak's time constant: from three one-period means 6 periods
-*   apart (m1, m2, m3), tri_tau = 6 Tclk / ln((m1 - m2) / (m2 - m3)), whatever the mean settles to.
+* Run 2: released on a falling CLK edge, where the running triangle sits at its top peak; both drives start there
+*   at once (the half-slope start is a release on the rising edge), so the differential mean starts about tri_pk
+*   off and decays with the leak's time constant: from three one-period means 6 periods apart (m1, m2, m3),
+*   tri_tau = 6 Tclk / ln((m1 - m2) / (m2 - m3)), whatever the mean settles to.
 * run from here with ../blk/.spiceinit (ngbehavior=hsa): SPICE_USERINIT_DIR=../blk ngspice -b carrier.sp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/bias.spice
@@ -39,11 +40,12 @@ meas tran dmin min d from=24.52381u to=25u
 let tri_pk = (dmax - dmin)/2
 print tri_pk
 print tri_mean
-* released on CLK's rising edge at 1 Tclk
+* released on CLK's falling edge at 1.5 Tclk
 let tc = 1/2.1e6
-let te = tc + 0.5n
+let tf = 1.5*tc
+let te = tf + 0.5n
 let va = mean(v(avdd))
-alter @vrst[pwl] = [ 0 0 $&tc 0 $&te $&va ]
+alter @vrst[pwl] = [ 0 0 $&tf 0 $&te $&va ]
 tran 1n 7.5u 0 1n
 let d = v(trp) - v(trn)
 let tc = 1/2.1e6

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------------------------------------------
 * The comparator cell on the bias cell's IB and VCM, its inputs around VCM: vd = (O2P - O2N) - (TRIP - TRIN).
 * PWM and PWMB each load 80 fF (the routed line's 75 fF in jurlo.spice and the bridge's gates).
-* ph = 0: the carrier held (TRIP = TRIN), O2's difference ramps -80 -> +80 -> -80 mV over 24 us: the trip points
+* ph = 0: the carrier held (TRIP = TRIN), O2's difference ramps -250 -> +250 -> -250 mV over 24 us: the trip points
 * v_up (PWM rising at mid-swing) and v_dn (falling), cmp_hys = v_up - v_dn, cmp_vos = (v_up + v_dn) / 2.
 * ph = 1 (alterparam and reset, which keep the run's mismatch draw: cmp_redraw, the change of the pair's delvto
 * across them, must be 0): O2 at VCM, TRIP - TRIN an ideal triangle of the carrier's peak tri_pk at 2.1 MHz (the
@@ -20,7 +20,7 @@
 .param ph=0 t1=0.1u fclk=2.1e6
 VAVDD AVDD 0 {vdd}
 XB ib_a1 ib_a2 ib_cmp ib_tri vcm AVDD 0 bias
-VO1 vo1 0 pwl(0 -80m 12u 80m 24u -80m)
+VO1 vo1 0 pwl(0 -250m 12u 250m 24u -250m)
 BVO vo 0 V = (1-ph)*v(vo1)
 BTRI tri 0 V = ph*(time < t1 ? 0 : tri_pk*2/pi*asin(sin(2*pi*fclk*(time - t1))))
 BO2P o2p 0 V = v(vcm) + 0.5*v(vo)

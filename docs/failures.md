@@ -399,3 +399,23 @@ A2 CMFB failure below is not shown either.
   `delete all`, `resume` on a test RC circuit gave 90 timepoints, the same as without the option (958 with reltol
   1e-6 from the start): ngspice does not take a changed reltol into a running transient, so the settling cannot
   run at reltol 1e-3 and the record at 1e-4 in one run.
+- **The model bench stopped at the fourth cut's comparator.** benches/model/comparator.sp ramps the comparator's
+  input to find its trip points; at tt, mismatch draw 1, PWM never rose within the ramp's +-80 mV, so
+  model_params exited and every model row went unmeasured (found on a helper's copy; reproduced by `signoff sim` of
+  the model bench at tt). Cause: that draw's input offset is +76.8 mV, and the upper trip point (offset plus half the
+  8.7 mV hysteresis) lay past +80 mV. Fix: the ramp spans +-250 mV. Open, a design finding: the comparator's
+  offset with the kit's mismatch reaches 76.8 mV (draw 2: -13.6 mV; the second cut's comparator read 55.7-61.4 mV at
+  one draw in the model bench runs of issue 7), likely its 1.5/0.15 lvt pair (not shown); inside the loop it acts as a
+  carrier mean of that size, 15 % of the carrier's peak in modulation range. Not changed in this issue.
+- **seq_rst_out_avg and chin_boot_first: the carrier's synchronised release.** Cause (shown on the carrier block
+  in the third cut): RST_N opened C_t's shorts at any CLK phase, so the loop started on a carrier mean of up to
+  0.26 V. Fix: chop_clock synchronises RST_N through two CLK flops; the second, TREL, releases the carrier on a
+  rising CLK edge (its bottom peak), EN rises 3 CLK periods later and CHOP's first edge 1 period after EN; the
+  carrier runs a half-slope first half period (DP drives alone, DN held at VCM until CLK's next fall). In the
+  flow RST_N is now a false path into the synchroniser only; TREL's reset of the other flops is timed. Slips on
+  the way (carrier_start block bench, helper run): the virtual grounds' common mode rose ~0.25 V while DN was
+  held and pushed the OTA pair toward triode: a 2 R_t sink from each virtual ground while DN is held; an
+  R_leak-sized cross pair left -21 mV of start mean (the OTA's finite gain): 420 squares, set at tt; a bench of
+  five carriers on one VCM read 3-5 mV high: each its own bias cell; seq_rst ended before the second chop once EN
+  came later: the run is longer. Carrier start mean over the first period: -3.5 to +6.5 mV at the five corners,
+  about 2 mV more per ns of late TREL.
