@@ -419,3 +419,14 @@ A2 CMFB failure below is not shown either.
   five carriers on one VCM read 3-5 mV high: each its own bias cell; seq_rst ended before the second chop once EN
   came later: the run is longer. Carrier start mean over the first period: -3.5 to +6.5 mV at the five corners,
   about 2 mV more per ns of late TREL.
+- **stress_lv_power, stress_lv_idle: the bootstrapped switch's turn-on and turn-off stress (redone from the third
+  cut's notes).** Cause: a floating bottom plate dipped to -0.5 V; the gate pull-down's AVDD cascode carried
+  2.5 V at turn-off; PHI overshot AVDD by ~45 mV at the local inverter. Fix (cells/a1_bsw.spice, drawn in
+  a1_core): MBH holds the bottom plate, gated by H = NOT(N1); MGT (gated by the top plate) cascodes MG1 and MG2;
+  PHI reaches the switch through 10 kohm and an 8 fF MOS cap. Slips on the way (helper runs): standard-threshold
+  MGT and hold nfet left N1 stalled at ~0.75 V and X pulled down ~0.8 V through MB2: both lvt; a long pfet in
+  the hold inverter put H 70 mV above AVDD and a weak pull-up let it fall 60 mV under AGND: a short pfet.
+  Figures: 1.717-1.927 V on benches/blk/bsw_stress.sp at the five corners, 1.841 V idle at tt and 1.938 V at
+  0.5 W at ff_hot (whole circuit); CH_vir's on-resistance 235.5 ohm at ss_hot (228.6 before), skew 0.295-0.715
+  ns. The extracted PHF wire makes the filter ~0.4 ns (0.1 ns on the schematic). An nfet_01v8 with 3 um fingers
+  at ff, 85 C stops ngspice (u0 not positive), so that width is avoided.
