@@ -62,7 +62,7 @@ def run_one(template, init, out, name, reltol, tmax, trtol, stop):
     with open(os.path.join(d, "run.log")) as f:
         log = f.read()
     for key, pat in (("timepoints", r"Transient timepoints\s*=\s*(\d+)"),
-                     ("rejected", r"Transient rejected\s*=\s*(\d+)")):
+                     ("rejected", r"Rejected timepoints\s*=\s*(\d+)")):
         m = re.search(pat, log)
         row[key] = int(m.group(1)) if m else None
     row["op"] = ("transient fallback" if re.search(r"transient op|Transient op", log)

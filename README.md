@@ -39,11 +39,11 @@ Pins: `jurlo INP INN CLK RST_N DIV20 OUTP OUTN AVDD AGND PVDD PGND`. DIV20 (divi
 | bias | cells/bias.spice | constant-gm reference with start-up, 10 uA branches, buffered VCM |
 | a1_core | cells/a1_core.spice with a1_ota, a1_cmfb, a1_chin, a1_chvir, a1_bsw, a1_res; drawn by layout/a1_core.tcl | CH_in (bootstrapped), R_IN 2 units, R_FB 8 units, CH_vir (bootstrapped), A1 (chopped folded cascode, NMOS pair, sinks chopped too, switched-capacitor CMFB), C1 20 pF a side as 16 MIM units |
 | a2 | cells/a2.spice | second integrator: two-stage Miller OTA, lvt pair, continuous CMFB, R2 100 k, C2 24 pF with Rz |
-| carrier | cells/carrier.spice | triangle from CLK through res_high_po into MIM, fully differential with CMFB and a leak resistor, reset by RST_N |
-| comparator | cells/comparator.spice | one lvt pair behind passive res_high_po sums, hysteresis, PWM and PWMB |
+| carrier | cells/carrier.spice | triangle from CLK through res_high_po into MIM, fully differential with CMFB and a leak resistor, held until chop_clock's TREL and started with a half-slope first half period |
+| comparator | cells/comparator.spice | one lvt pair behind passive res_high_po sums, a mirror and its copy as second and third stages, hysteresis, PWM and PWMB |
 | fb_chopper | cells/fb_chopper.spice with cells/hv_*.spice | CH_fb (g5v0d10v5 transmission gates on reduced-swing gate rails, sense lines with 1 kohm and 20 pF), t_pwm delay, level shifters, PVDD drivers, the replica making CHOPLV |
-| hbridge | cells/hbridge.spice with cells/hv_*.spice | UVLO, level shifters, break-before-make dead time, taper-4 drivers, 10 mm pfet and 6 mm nfet switches |
-| chop_clock | rtl/chop_clock.sv, run through cells/chop_clock.spice | /21 (/20 on DIV20) chopping clock and EN, by ngspice's d_cosim in Icarus |
+| hbridge | cells/hbridge.spice with cells/hv_*.spice | UVLO, level shifters, break-before-make dead time, taper-4 drivers with cascoded last stages (gates between PVDD/24 and 23/24 PVDD), 10 mm pfet and 6 mm nfet switches |
+| chop_clock | rtl/chop_clock.sv, run through cells/chop_clock.spice | RST_N synchroniser and the carrier's release TREL, EN 3 CLK periods later, /21 (/20 on DIV20) chopping clock from 1 period after EN, by ngspice's d_cosim in Icarus |
 | top | cells/jurlo.spice | `jurlo INP INN CLK RST_N DIV20 OUTP OUTN AVDD AGND PVDD PGND` |
 
 ## Results
@@ -146,6 +146,7 @@ compiled for d_cosim, the model under Verilator into build/model/, A1's layout b
 plots, `make effcurve` runs the transistor efficiency curve at tt (four runs, about 25 minutes on 4 cores), `make
 datasheet RUN=... ABOUT=...` writes docs/datasheet.md's tables from the last `signoff run`. `make blocks` runs the block benches (benches/blk/), `make psrr-div20` the DIV20 PSRR record,
 `make loopgain` the PWM loop's gain in a whole-circuit transient (review D4), `make mc` PSRR at tt over 10 seeds,
+`make runtime` the psrr deck's CPU and record floor under several step settings (docs/runtime.md),
 `make budget` the error budget beside the last sign-off run's PSRR, `make tables` the sizing tables.
 
 Jurlo needs the `signoff` command, the project's sign-off, besides ngspice 45 with d_cosim, Icarus Verilog,
@@ -158,7 +159,8 @@ everything that failed is on the pending list (signoff/pending), which CI prints
   sizing/ (gm/ID, ft, gm*ro and ID/W against Vgs at a few L for the six device types; inverter and level-shifter
   delays; made by sizing/tables.py from the decks beside it).
 - benches/: the sign-off benches (plain ngspice decks): psrr, power, idle, skew, loops, startup, lsflip, and
-  psrr_div20 (recorded, no limit); benches/blk/: the block benches.
+  psrr_div20 (recorded, no limit); benches/inc/board.sp: the supplies from power-up, pin drivers and speaker that
+  every whole-circuit bench includes; benches/blk/: the block benches.
 - rtl/chop_clock.sv and its short Icarus test tests/rtl/tb_chop_clock.sv; benches/logic/ its self-checking bench
   around the model's carrier (Verilator) and its reset test (Icarus); flow/ its stock OpenROAD flow (one script).
 - model/: the real-number model, one module a block (a1_core, a2, carrier, comparator, hbridge with bridge_leg,
@@ -169,6 +171,8 @@ everything that failed is on the pending list (signoff/pending), which CI prints
 - tools/measure.py: coherent single-bin DFT on the simulator's own time points, PSRR, THD+N, gain, efficiency, the
   least chop-to-edge time and missed level-shifter edges; tested on synthetic records (tests/make_cases.py writes them
   into tests/cases/).
+- tools/runtime.py: reruns a sign-off psrr run folder under several step settings and counts the kit devices of
+  each subcircuit (`make runtime`, docs/runtime.md).
 - layout/a1_core.tcl: A1's core drawn by one Magic script; signoff/a1.toml its DRC, LVS, extraction and row.
 - signoff/jurlo.toml (includes the locked signoff/jurlo.limits.toml and the project's rows in signoff/inc/),
   signoff/long/ (the D4 loop-gain rows, `make loopgain`), signoff/pending.

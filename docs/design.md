@@ -151,9 +151,13 @@ Runs named here are README.md's (M1, L1, E1, C1).
 
 ## Power-up start and the fourth cut's cells (issue 12)
 
-Runs named here: P1 (a scratch copy of benches/psrr.sp cut to 12 us that saves the latch nodes, nominal, by
-`signoff sim` at ss_cold and ff_hot), P0 (the same cut to 16 us at ss_cold, tt and ff_hot, RST_N released at
-3.45 us), E3a/E3b (review E3's points, below) and the sign-off run of this issue (README.md).
+Runs named here, all on 2026-12-23 on this issue's working tree: P1 (a scratch copy of benches/psrr.sp cut to
+12 us that saves the latch nodes, nominal, by `signoff sim` at ss_cold and ff_hot), P0 (the same cut to 16 us at
+ss_cold, tt and ff_hot, RST_N released at 3.45 us), E3a/E3b (review E3's points, below), RT1 (tools/runtime.py:
+the psrr deck at tt, sample 1, under five step settings; docs/runtime.md), PW4 (`signoff sim` of power at ff_cold
+and ff_hot with the fourth cut's cells), SQ5 (`signoff sim` of seq_avdd and seq_rst at their corners, with the
+carrier's synchronised release), MD5 (`signoff sim` of the model, logic and flow benches at tt) and S9, the
+sign-off run of this issue (README.md).
 
 - **Every whole-circuit bench starts from power-up** (benches/inc/board.sp): AVDD, PVDD and the input common
   mode ramp from 0 V over 2 us, CLK starts at 6 CLK periods, RST_N is released mid-phase at 16.25 CLK periods
@@ -171,12 +175,13 @@ Runs named here: P1 (a scratch copy of benches/psrr.sp cut to 12 us that saves t
   through, out_avg 38.7 mV, ipvdd_pk 584 mA (both `signoff sim` on a copy of the tree, RST_N at 3.45 us). So the
   fourth cut lands with the power-up.
 
-The state each latch and held node reaches from power-up, read 20 ns before RST_N's release (7.72 us) in P1 (the
-psrr bench prints the same as pu_*_v figures at every corner and sample):
+The state each latch and held node reaches from power-up, read 20 ns before RST_N's release (7.72 us) in P1, on
+the fourth cut's cells before the carrier's synchronised release and the switch fix below (the psrr bench prints
+the same nodes as pu_*_v figures at every corner and sample of the sign-off run):
 
 | latch or node | ss_cold | ff_hot | set by |
 |---|---|---|---|
-| chop_clock's CHOP, EN | 0, 0 | 0, 0 | RST_N low (asynchronous reset) |
+| chop_clock's CHOP, EN, TREL | 0, 0, 0 | 0, 0, 0 | RST_N low (asynchronous reset; TREL is its synchronised release) |
 | hbridge's UVLO RUN; both level shifters; OUTP, OUTN | 0; 0; 0 V | 0; 0; 0 V | EN = 0 opens the UVLO's pull-down; RUNB holds each shifter's output low; low sides on |
 | fb_chopper's UVLO RUN; CH_fb's gates GA, GB | 0; 0 V | 0; 0 V | EN = 0; RUNB holds the lanes' shifters, so every CH_fb switch is off |
 | replica lanes CHOPLV, CHOPLVB | 0, 1.7 V | 0, 1.9 V | their own AVDD UVLO: phi = 0, phi-bar = 1 while EN = 0 (D10 fix 1) |
@@ -184,9 +189,31 @@ psrr bench prints the same as pu_*_v figures at every corner and sample):
 | CH_in's crossed switches (PHB) gate | 0.75 V | 1.16 V | on and not bootstrapped while EN = 0 (review D6); the straight ones off |
 | A1: O1 differential, common mode | 0, 0.78 V | 0, 0.81 V | O1's reset switch; the CM control tied to O1 in reset (D10 fix 2) |
 | A2: O2 differential, common mode | 0, 0.845 V | 0, 0.956 V | EN = 0 shorts A2; its CMFB to VCM |
-| carrier: TRIP - TRIN, common mode | 0, 0.843 V | 0, 0.964 V | RST_N shorts C_t |
+| carrier: TRIP - TRIN, common mode | 0, 0.843 V | 0, 0.964 V | TREL low shorts C_t (in P1 RST_N itself, before the synchronised release) |
 | VCM (final value) | 0.846 (0.851) V | 0.959 (0.958) V | the bias cell's start-up, then the VCM buffer |
 | comparator's PWM | 1 | 0 | not by reset: its own imbalance at zero input (A2 and the carrier both held); the bridge gates PWM with EN, so it reaches nothing until the carrier runs |
 
 During the ramp, below ~1 V of AVDD (0.5 us at ss_cold: AVDD 0.43 V, PVDD 1.13 V), the UVLOs are not yet held and
 both outputs float together at ~0.2 V (no differential); from 1 us every held node above is at its value.
+
+- **The carrier's synchronised release (seq_rst_out_avg, chin_boot_first, rst-sync).** chop_clock passes RST_N
+  through two CLK flops; the second, TREL, releases the carrier on a rising CLK edge (the carrier's bottom
+  peak) and is the reset of chop_clock's other flops, so EN rises 3 CLK periods after TREL and CHOP's first edge
+  1 period after EN. The carrier starts from its held mean with a half-slope first half period: DP drives alone
+  while DN stays at VCM until CLK's next fall, a 2 R_t sink on each virtual ground holds their common mode
+  meanwhile, and a cross-connected leak pair (420 squares, set at tt) gives back what the leak and the OTA's
+  finite gain take from the ramp. benches/blk/carrier_start.sp: start mean -3.5 to +6.5 mV over the five corners
+  (-450 mV if both drives started at once), about 2 mV per ns of late TREL. RST_N is a false path in the flow
+  (flow/chop_clock/constraint.sdc); TREL's reset of the other flops is timed with them. In seq_rst at ss_cold
+  (run SQ5) the output average is 36.1-36.3 mV at the RST_N phases and CH_in's first-chop ratio 1.00008.
+- **The bootstrapped switch (stress_lv).** a1_bsw gains a bottom-plate hold (MBH, gated by H = NOT(N1)), a third
+  device in the gate pull-down (MGT, gated by the top plate) and PHI through 10 kohm and an 8 fF MOS cap (PHF);
+  its ports are unchanged, and a1_core is redrawn with the new devices (signoff/a1.toml). The lv_v figure of the
+  power and idle benches covers the new nets. MG2 stays at W 1 (at minimum width MG1 read 1.91 V at ff_hot and
+  the gate turned off ~0.2 ns later); MGT and the hold inverter's nfet are lvt (docs/failures.md).
+- **The psrr bench runs at reltol 3e-4 (review D9, E4).** At tt, sample 1, from power-up with the fourth cut's
+  cells (run RT1, `make runtime`'s settings), reltol 1e-3 gave PSRR 95.37 dB on a floor of 81.11 dB: the tone
+  bin 14 dB under the floor bins, so no measurement; reltol 3e-4 gave 85.75 dB on a floor of 98.01 dB, a
+  measurement 12.3 dB clear of its floor, for 1.41x the timepoints. The other settings and the CPU are in
+  docs/runtime.md. Power, idle and the sequencing benches stay at 1e-3: their figures are not read against a
+  floor.

@@ -51,16 +51,29 @@ commit named where it matters); **A1**, `signoff run signoff/a1.toml` at commit 
 
 | case | finding | handled by | shown by | status |
 |---|---|---|---|---|
-| D1 | CH_fb gates past their rating | fb_chopper: 20 pF on each 1 kohm sense line (the dead-time spikes cannot cross it) and a reduced-swing CH_fb drive, nfet gates 0 to VGH and pfet gates VGL to PVDD with VGH = PVDD - VGL = 9/11 PVDD | rows stress_chfb_vgs_power and stress_chfb_vgs_idle (benches/power.sp, idle.sp: the largest forward gate drive of CH_fb's eight switches over the run; limit 5.6 V = the kit's 5.5 V plus the specified ripple); H: 4.16-4.96 V (was ~6.3 V); S3 at every corner | fixed for CH_fb (S3: 4.12-4.96 V at 0.5 W); the bridge's own devices at ff_cold and ff_hot (5.694, 5.746 V) and the 1.8 V devices inside the bootstrapped switches (2.16-2.24 V) are unmet and listed |
+| D1 | CH_fb gates past their rating | fb_chopper: 20 pF on each 1 kohm sense line (the dead-time spikes cannot cross it) and a reduced-swing CH_fb drive, nfet gates 0 to VGH and pfet gates VGL to PVDD with VGH = PVDD - VGL = 9/11 PVDD; issue 12: the bridge's power gates between PVDD/24 and 23/24 PVDD (a cascode in each last driver stage and a hold device), and a1_bsw's bottom-plate hold, cascoded gate pull-down and filtered PHI | rows stress_chfb_vgs_power, stress_chfb_vgs_idle, stress_g5_vgs_power, stress_lv_power, stress_lv_idle (benches/power.sp, idle.sp: the largest voltages over the run); PW4 (fourth cut, before the switch fix): g5 gate drive 5.528 / 5.523 V at ff_cold / ff_hot (was 5.694 / 5.746); the switch on benches/blk/bsw_stress.sp 1.717-1.927 V at five corners, 1.841 V idle at tt and 1.938 V at 0.5 W at ff_hot (helper runs); S9 at every corner | CH_fb and the bridge's devices met; the 1.8 V devices of the switches: see S9 (stress_lv_power stays listed until every corner is at 1.95 V or under) |
 | D2 | A1's CMFB loop broken at the wrong point, one phase | benches/loops.sp: a replica of the sink gates on the return side, both SC phases, the lower margin reported | pm_a1_cmfb (locked), pm_a1_cmfb_p1/_p2; H: 86.2-94.3 deg over five corners | met |
 | D3 | other feedback amplifiers show no margin | benches/loops_cm.sp (new); the carrier's CMFB pair degenerated (its margin was 37.6-54.4 deg on a true break) | pm_a2_cm 83.6-95.6, pm_carrier_dm 80.5-85.2, pm_carrier_cm 65.2-106.7, pm_vcm_buf 90.1-90.7 deg, bias_loop largest loop gain -4.2 to -5.0 dB (H, five corners) | met; A2's and the VCM follower's loops are read by injection at the pair's reference gate (shared tail, where that method agreed with a true break within 1.4 deg on the carrier), not by a cut wire |
 | D4 | the PWM loop's margin from a linear stand-in only | benches/loopgain.sp: the whole circuit at 0.5 W with a series differential tone in the feedback path at 290, 410 and 570 kHz, read by measure.py loopgain (whole-period DFT); the stand-in kept | rows pm_mod_tran and mod_fu_tran beside mod_fu_standin; H (A1's schematic): 59.8 deg / 377.6 kHz at tt against the stand-in's 66.6 deg / 394 kHz, 56.7 deg / 397.0 kHz at ff_cold against 63.2 deg / 425 kHz; the loop gains differ by less than 1 dB at 410 kHz | met; the rows run as `make loopgain` (signoff/long/), not in CI (signoff/pending: loopgain-ci); the ff_cold run's operating point came from the transient fallback (D10) |
 | D5 | the skew bench leaves out CHOPLV's load | benches/skew.sp: CHOPLV loaded with a1_core's gating gates, CH_vir through them, CH_in, copies of A1's input, output and sink chopper switches and 75 fF of route | skew_samples and skew_asym_samples (2 samples, five corners); S3: skew 0.213-0.381 ns, skew_asym 0.045-0.287 ns with mismatch; nominal skew_asym 0.122-0.334 ns | skew met; nominal skew_asym missed at ss_hot and ff_hot after D12's fix moved CH_vir's timing, listed |
-| D6 | the first chop may find CH_in under-bootstrapped; a comment contradicts the RTL | benches/seq_rst.sp prints the crossed switches' gate drive at the first chop against the second; a1_core's comment corrected (its CHOP is CHOPLV, which follows CHOP's rise by 13.5-18.5 ns) | row chin_boot_first; H (before D12's fix): 0.955 of the second chop's drive at ss_cold at four RST_N phases, 0.950 at tt; S3 (after it): 0.837 at ss_cold | comment corrected; the first-chop bootstrap missed after D12's fix (likely the standard-threshold MC recharging slower; not shown), listed |
+| D6 | the first chop may find CH_in under-bootstrapped; a comment contradicts the RTL | benches/seq_rst.sp prints the crossed switches' gate drive at the first chop against the second; a1_core's comment corrected; issue 12: the first CHOP one CLK period after EN (chop_clock's synchronised release) | row chin_boot_first; S3: 0.837 at ss_cold; SQ5 (issue 12): 1.00008 at the four RST_N phases at ss_cold; S9 | met |
 | D7 | A1's gain in place is 42 dB | figures (benches/loops.sp, H, five corners) | loop gain 95.6-98.6 dB at 217 Hz, 82.2-84.5 dB at 1 kHz (plan >= 75), 39.2-44.6 dB at 20 kHz (gain error < 0.1 dB); the virtual-ground residue at 20 kHz and 0.5 W 1.24 mV at tt, 1.68 mV at ff_cold (-57 and -54 dB under the input); docs/design.md | limits no row: not changed |
 | D8 | carrier_mean unmet | stays listed | docs/design.md: what the mean costs in modulation range | unmet, listed |
-| D9 | the PSRR figure sits on its record's floor | measure.py prints floor_db (the 40 and 60 kHz bins) beside psrr_db in every psrr run; row psrr_floor (>= 89 dB); cause found by ripple-off runs | H: ripple-off tt records with mismatch 4.3-8.1 uV in the 20-60 kHz bins at ngspice's default reltol, 0.14-0.24 uV at reltol 1e-4 (113 dB); the floor is the solver's PWM edge placement after each chop | cause shown; floor >= 89 dB not met in CI (listed: psrr_floor), so every psrr figure of S3 within 10 dB of its floor is a bound |
-| D10 | operating points only by the transient fallback | two undefined reset states found (CHOPLVB held low with CHOPLV: A1's sinks off; A1's common-mode control dragging VCM to 1.16-1.70 V) and fixed on the branch wip/third-cut, where Newton still fails | docs/failures.md (third cut) | open, listed (dc-state); the fixes are not on main |
+| D9 | the PSRR figure sits on its record's floor | measure.py prints floor_db (the 40 and 60 kHz bins) beside psrr_db in every psrr run; row psrr_floor (>= 89 dB); cause found by ripple-off runs; issue 12: the psrr bench at reltol 3e-4 | H: ripple-off tt records 4.3-8.1 uV at reltol 1e-3, 0.14-0.24 uV at 1e-4; RT1 (docs/runtime.md) at tt sample 1: floor 81.1 dB at 1e-3 (PSRR 95.4 dB, 14 dB under the floor: no measurement), 98.0 at 3e-4 (PSRR 85.75 dB, a measurement), 101.9-106.8 at 1e-4 (86.5-86.9 dB); S9 at every corner and sample | the floor cleared at tt; psrr_floor stays listed until every psrr run of the sign-off clears 89 dB |
+| D10 | operating points only by the transient fallback | the two undefined reset states fixed (the replica lanes' own AVDD UVLO; A1's CM control tied to O1 in reset), and every whole-circuit bench starts from power-up (benches/inc/board.sp; E3) | docs/design.md (the latch table from P1); E3a/E3b; PW4, SQ5 and every whole-circuit run of S9 reach their operating point directly or by dynamic gmin stepping (their logs) | fixed: no transient fallback |
 | D11 | ideal clock and control drive, few wire loads | every whole-circuit deck drives CLK, RST_N and DIV20 through 200 ohm with 0.5 ns edges (and a clkduty parameter); jurlo.spice loads CLK, EN, CHOP, CHOPLV/B, PWM/B and each bridge output (1 pF to its pad); hbridge its power-gate buses; a1_core's own nets from its extraction | the benches; S3 | done |
-| D12 | gain and PSRR fail at ff_hot | cause: CH_vir's bootstrap drooping at ff, 85 C (a1_bsw's lvt pfets leaked); those pfets standard-threshold; CH_fb kept inside the rails (D1) | chop_ron at ff_hot: CH_in 31.4-38.0, CH_vir 162.8-177.1 ohm (were 2727 ohm and 90.8 kohm); S3 at ff_hot: gain 12.145 dB, PSRR 83.0 / 86.8 dB on floors of 86.3 / 90.1 dB (53.5 / 49.9 dB in H before A1's sink chopper) | gain and PSRR met at ff_hot |
+| D12 | gain and PSRR fail at ff_hot | cause: CH_vir's bootstrap drooping at ff, 85 C (a1_bsw's lvt pfets leaked); those pfets standard-threshold; CH_fb kept inside the rails (D1) | chop_ron at ff_hot: CH_in 31.4-38.0, CH_vir 162.8-177.1 ohm (were 2727 ohm and 90.8 kohm); S3 at ff_hot: gain 12.145 dB, PSRR 83.0 / 86.8 dB on floors of 86.3 / 90.1 dB; PW4 at ff_hot: gain 12.144 dB, efficiency 85.5 %; S9 at ff_hot | gain and PSRR met at ff_hot |
 | D13 | the carrier follows CLK's duty | a coupling-cap carrier was built and removed it, but cost the whole circuit's PSRR (57.4 dB at tt), so it is not kept | rows gain_20k_clkduty and efficiency_clkduty (48 and 52 %, tt and ss_hot): with the coupling caps 12.169/12.170 dB and 86.86/86.85 % at tt, 12.208/12.211 dB and 84.55/84.54 % at ss_hot (H); S3 has the figures of the carrier as it stands | open, listed (clk-duty); the CLK pin accepts 50 +- 0.1 % |
+
+## The review of the revisions after the second cut (issue 12, cases E1-E5)
+
+Runs named here are docs/design.md's (P1, E3a/E3b, RT1, PW4, SQ5, MD5) and S9, this issue's sign-off run
+(README.md).
+
+| case | finding | handled by | shown by | status |
+|---|---|---|---|---|
+| E1 | a servo in place of the leak cannot settle in time | not in this issue: the carrier's PI servo is issue 13's | | open (issue 13; signoff/pending: carrier_mean, clk-duty) |
+| E2 | the servo's own offset and cold start land on the mean | not in this issue: issue 13 | | open (issue 13) |
+| E3 | the stalls that a uic start should avoid were uic starts | the power-up start was run on the revised cells at the stalled points before the benches moved to it: E3a (the psrr deck, 16 us, ss_cold, both samples) and E3b (seq_avdd at tt), both by dynamic gmin stepping and run through; then every whole-circuit bench starts from power-up (benches/inc/board.sp) | E3a/E3b (docs/design.md); the logs of PW4, SQ5 and S9's whole-circuit runs: no "transient fallback" note | done |
+| E4 | the run-time target needs about 7x, not 3x | the floor-proof setting measured first, then the step cap and trtol at reltol 1e-4 and 3e-4, and the device count (`make runtime`, tools/runtime.py); the psrr bench at reltol 3e-4 | docs/runtime.md (RT1, RT2, S9's CI time): 44.4 minutes of CPU at tt for the chosen setting, against the aim of 12 | setting chosen; the aim is not reached, and CI does not fit a 2-core machine (docs/runtime.md) |
+| E5 | a 45-55 % CLK duty defeats the release sequence | not in this issue: issue 13 (the release here is synchronised to CLK, with EN 3 CLK periods after the carrier's start) | | open (issue 13) |

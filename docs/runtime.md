@@ -74,3 +74,43 @@ and docs that followed it), timed the same way, took 84 min 2 s of wall time (ex
 jurlo spec check 4220 s and its faults 704 s), 35633 s of user and 445 s of system CPU: 601 minutes of CPU, a
 third more than S7 for the same runs. The figures were the same (the goal's gap 14.274 dB in both). So on this
 machine a run's CPU time varies by a third between two runs, and on 2 cores CI needs 226 to 301 minutes.
+
+## The power-up issue (issue 12): the floor against CPU (review E4)
+
+`make runtime` runs the sign-off's psrr bench at tt (its two samples), then tools/runtime.py reruns sample 1's
+run folder (its run.sp, cells.spice with A1 extracted, the d_cosim binary and signoff's ngspice start-up file)
+once per step setting, one ngspice process each, and reads each record with tools/measure.py psrr; CPU is the
+process's own user and system time (os.wait4), so it does not grow with the machine's load. Then the kit device
+count of each subcircuit. Run RT1 was that table's first five settings on this issue's working tree (power-up
+start, the fourth cut's cells, before the carrier's synchronised release and the switch fix), five processes side
+by side beside other runs on 8 cores, 2026-12-23; run RT2 the three settings at reltol 3e-4 that follow, on the
+same template while the sign-off run S9 ran.
+
+| setting | reltol | max step | trtol | CPU (min) | vs reltol 1e-3 | timepoints | rejected | psrr_db | floor_db | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| base | 1e-3 | 1 ns | 1 | 33.8 | 1.00x | 225388 | 45169 | 95.37 | 81.11 | RT1 |
+| r3e-4 | 3e-4 | 1 ns | 1 | 44.4 | 1.31x | 318666 | 72985 | 85.75 | 98.01 | RT1 |
+| r1e-4 | 1e-4 | 1 ns | 1 | 55.0 | 1.63x | 431977 | 102975 | 86.50 | 101.88 | RT1 |
+| r1e-4_h5 | 1e-4 | 5 ns | 1 | 52.4 | 1.55x | 388254 | 104290 | 86.91 | 106.77 | RT1 |
+| r1e-4_h5_t7 | 1e-4 | 5 ns | 7 | 53.1 | 1.57x | 388254 | 104290 | 86.91 | 106.77 | RT1 |
+
+Every operating point came by dynamic gmin stepping. How to read it:
+- At reltol 1e-3 the 20 kHz bin (95.37 dB under the ripple) lies 14 dB under the floor bins (81.11 dB): the
+  figure is the solver's error, not the circuit's PSRR. From 3e-4 on the floor clears 89 dB and PSRR settles at
+  85.8-86.9 dB, 12-20 dB clear of its floor: measurements, which agree within 1.2 dB.
+- At reltol 1e-4 a 5 ns step cap took fewer timepoints (0.90x) and 0.95x the CPU of a 1 ns cap, and its floor was
+  higher; trtol 7 against 1 gave the same timepoints to the last one, so at that reltol trtol does not move the
+  step. The step is set by the circuit's edges (the tool notes' rusage: an average step of ~0.2-0.4 ns).
+- The chosen setting is the cheapest that cleared the floor at tt: reltol 3e-4 with the 1 ns cap and trtol 1
+  (1.31x), now in benches/psrr.sp. Whether it clears 89 dB at every corner and sample is row psrr_floor in S9.
+- The aim of a 75 us run within 12 minutes of CPU at tt is not reached: 44.4 minutes at the chosen setting,
+  33.8 at reltol 1e-3. The circuit grew with this issue (the power-up ramp, the comparator's third stage, the
+  bridge's cascodes and dividers, the replica latch): RT1's base run took 33.8 minutes against the 35 of the
+  second cut at the same setting on a busier machine, so the two are within the machine's spread.
+
+Kit devices of each subcircuit (RT1's cells.spice and run.sp; `tools/runtime.py devices`): jurlo 1113 in all, of
+which fb_chopper 375 (the CH_fb lanes, the replica lanes with their latch, the gate-rail dividers' resistor units),
+a1_core 374 (extracted: its resistor and MIM units and the eight bootstrapped switches), hbridge 228 (two legs of
+100: shifters, dead-time RC, the taper-4 chains, the hold devices), carrier 47, a2 33, comparator 30, bias 25.
+Device evaluation is ~68 % of a run's CPU (tool notes), so fewer devices in the drivers and replicas is the
+circuit lever left; it is a design change and not made here.
