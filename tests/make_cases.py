@@ -95,6 +95,7 @@ def main():
     write("power_known.dat", cols, t)
     chop_case("chop_regular.dat")
     chop_case("chop_one_short.dat", short_at=3)
+    chop_case("chop_powerup_glitch.dat", glitch=True)
     loopgain_case("loopgain_known.dat")
     seq_case("seq_step.dat")
     thdn_cases()
@@ -132,12 +133,13 @@ def loopgain_case(name):
                  "v(xa1.sp)": 1.2 + res / 2, "v(xa1.sn)": 1.2 - res / 2}, t)
 
 
-def chop_case(name, short_at=None):
+def chop_case(name, short_at=None, glitch=False):
     """CHOPLV as the replica makes it (10.5 CLK periods high and low, from 1 us) and bridge outputs switching at
     the carrier's zero crossings; with short_at = k, the k-th half-period is one CLK period short, as when the
-    logic's counter takes one CLK edge twice."""
+    logic's counter takes one CLK edge twice; with glitch, one 0.2 us pulse at 0.2 us before the chopping starts,
+    as the replica makes while AVDD ramps up."""
     tclk = 1 / F_CAR
-    edges, e, k, level = [], 1e-6, 0, 0.0
+    edges, e, k, level = ([0.2e-6, 0.4e-6] if glitch else []), 1e-6, 0, 0.0
     while e < T1:
         edges.append(e)
         e += (10.5 - (1.0 if k == short_at else 0.0)) * tclk

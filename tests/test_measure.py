@@ -113,6 +113,15 @@ def test_chop_half_periods(name, irregular):
     assert 0 < f["chop_edge_min_ns"] < 1e9 / 2.1e6
 
 
+@pytest.mark.parametrize("start,irregular", [("0", 2), ("0.6e-6", 0)])
+def test_chop_half_periods_from_release(start, irregular):
+    # a power-up pulse before the chopping: its two halves count from the record's start, not from the release
+    rc, f, err = run("chopgap", case("chop_powerup_glitch.dat"), "--start", "25e-6", "--stop", "75e-6",
+                     "--chop-half", "10.5", "--from", start)
+    assert rc == 0, err
+    assert f["chop_irregular"] == irregular
+
+
 LG = ["--tones", "290e3", "410e3", "570e3", "--x", "v(fbx_p)", "v(fbx_n)", "--y", "v(outp)", "v(outn)",
       "--periods", "20e3", "100e3", "2.1e6"]
 

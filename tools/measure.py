@@ -18,9 +18,10 @@ the figure means nothing, so the window is refused.
 psrr prints psrr_db (= 20 log10 |supply tone| / |differential output tone|) and the two amplitudes.
 power prints gain_db (differential output over differential input at the tone), pout_w (mean i^2 R in the load),
 pin_w (mean v*i summed over the supplies), eff_pct and mod_depth (output tone amplitude over the mean PVDD).
-  measure.py chopgap FILE --start S --stop S [--chop-level V] [--edge-level V] [--chop-col C] [--edge-cols A B]
+  measure.py chopgap FILE --start S --stop S [--from S] [--chop-level V] [--edge-level V] [--chop-col C] [--edge-cols A B]
 chopgap prints chop_edge_min_ns, the least time between a chop transition and an output edge (review R4), and
-with --chop-half N, chop_irregular: the chop half-periods of the whole record that are not N CLK periods.
+with --chop-half N, chop_irregular: the chop half-periods from the first transition after --from (default 0, the
+record's start) to the record's end that are not N CLK periods.
   measure.py flips FILE --start S --stop S --pairs IN:OUT ...
 flips prints ls_missed, the output edges missing against the input edges (level shifters that fail to flip).
   measure.py loopgain FILE --start S --stop S --tones F1 F2 ... --x A B --y C D --periods F ...
@@ -268,8 +269,10 @@ def cmd_chopgap(a):
     print("chop_edge_min_ns = %.3f" % (gap * 1e9))
     print("chop_count = %d" % len(chops))
     if a.chop_half is not None:
-        # every half-period of the chop over the whole record, in CLK periods, against its nominal length
+        # every half-period of the chop from its first transition after --from (the release of RST_N; the
+        # power-up before it is no chopping), in CLK periods, against its nominal length
         allc = crossings(t, cx, chop_level)
+        allc = allc[allc >= a.from_]
         halves = np.diff(allc) * a.clk
         if len(halves) < 2:
             raise MeasureError("fewer than three chop transitions in the record")
@@ -400,7 +403,9 @@ def main(argv=None):
     p.add_argument("--edge-cols", nargs="+", default=["v(outp)", "v(outn)"])
     p.add_argument("--edge-level", type=float, help="default: mid-way between the columns' extremes")
     p.add_argument("--chop-half", type=float, help="nominal chop half-period in CLK periods (10.5 for /21): "
-                   "counts the halves of the whole record more than 0.1 CLK period off it")
+                   "counts the halves from --from on that are more than 0.1 CLK period off it")
+    p.add_argument("--from", dest="from_", type=float, default=0.0,
+                   help="count --chop-half's halves from the first chop transition after this time (RST_N's release)")
     p.add_argument("--clk", type=float, default=2.1e6, help="CLK frequency for --chop-half")
     p = sub.add_parser("flips")
     p.add_argument("file")

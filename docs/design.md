@@ -184,7 +184,7 @@ the same nodes as pu_*_v figures at every corner and sample of the sign-off run)
 | chop_clock's CHOP, EN, TREL | 0, 0, 0 | 0, 0, 0 | RST_N low (asynchronous reset; TREL is its synchronised release) |
 | hbridge's UVLO RUN; both level shifters; OUTP, OUTN | 0; 0; 0 V | 0; 0; 0 V | EN = 0 opens the UVLO's pull-down; RUNB holds each shifter's output low; low sides on |
 | fb_chopper's UVLO RUN; CH_fb's gates GA, GB | 0; 0 V | 0; 0 V | EN = 0; RUNB holds the lanes' shifters, so every CH_fb switch is off |
-| replica lanes CHOPLV, CHOPLVB | 0, 1.7 V | 0, 1.9 V | their own AVDD UVLO: phi = 0, phi-bar = 1 while EN = 0 (D10 fix 1) |
+| replica lanes CHOPLV, CHOPLVB | 0, 1.7 V | 0, 1.9 V | their own AVDD UVLO: phi = 0, phi-bar = 1 while EN = 0 (D10 fix 1); CHOPLV pulses once, ~0.23 us, as AVDD passes ~0.95 V during the ramp (S9's psrr records), before the UVLO holds it |
 | a1_core's PHA, PHB | 0, 1.7 V | 0, 1.9 V | EN = 0 through a1_core's gating gates |
 | CH_in's crossed switches (PHB) gate | 0.75 V | 1.16 V | on and not bootstrapped while EN = 0 (review D6); the straight ones off |
 | A1: O1 differential, common mode | 0, 0.78 V | 0, 0.81 V | O1's reset switch; the CM control tied to O1 in reset (D10 fix 2) |

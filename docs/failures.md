@@ -430,3 +430,10 @@ A2 CMFB failure below is not shown either.
   0.5 W at ff_hot (whole circuit); CH_vir's on-resistance 235.5 ohm at ss_hot (228.6 before), skew 0.295-0.715
   ns. The extracted PHF wire makes the filter ~0.4 ns (0.1 ns on the schematic). An nfet_01v8 with 3 um fingers
   at ff, 85 C stops ngspice (u0 not positive), so that width is avoided.
+- **chop_regular_psrr counted the power-up.** In S9 every psrr run read chop_irregular = 2: CHOPLV pulses once,
+  0.23 us wide, as AVDD passes ~0.95 V during the ramp (1.11-1.34 us at ss_cold sample 1), before the replica's
+  UVLO holds it, and the next edge is the first chop after the release; the row counted every half-period of the
+  whole record, which began with the chopper running when the runs started from their operating point. Fix:
+  tools/measure.py chopgap --from counts the half-periods from the first chop transition after RST_N's release
+  (7.74 us): 10.493-10.507 CLK periods, chop_irregular = 0 on the same record (tests: chop_powerup_glitch.dat).
+  The pulse itself is in reset (EN = 0, the integrators held) and is listed in docs/design.md's latch table.
