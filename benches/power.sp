@@ -31,14 +31,14 @@ save v(pvdd) v(pgnd) v(xdut.fbp) v(xdut.fbn) v(xdut.xfbc.outps) v(xdut.xfbc.outn
 + v(xdut.xfbc.gb) v(xdut.xfbc.gbb) v(xdut.xhb.xlp.gp) v(xdut.xhb.xlp.gn) v(xdut.xhb.xln.gp) v(xdut.xhb.xln.gn)
 + v(inp) v(inn) v(xdut.xa1.xp) v(xdut.xa1.xn) v(xdut.xa1.rp) v(xdut.xa1.rn) v(xdut.xa1.sp) v(xdut.xa1.sn)
 + v(xdut.xa1.pha) v(xdut.xa1.phb)
-save v(xdut.xa1.xchin_xs1_g) v(xdut.xa1.xchin_xs1_t) v(xdut.xa1.xchin_xs1_b) v(xdut.xa1.xchin_xs1_q) v(xdut.xa1.xchin_xs1_n1) v(xdut.xa1.xchin_xs1_phib) v(xdut.xa1.xchin_xs1_n2) v(xdut.xa1.xchin_xs1_h) v(xdut.xa1.xchin_xs1_phf)
-save v(xdut.xa1.xchin_xs2_g) v(xdut.xa1.xchin_xs2_t) v(xdut.xa1.xchin_xs2_b) v(xdut.xa1.xchin_xs2_q) v(xdut.xa1.xchin_xs2_n1) v(xdut.xa1.xchin_xs2_phib) v(xdut.xa1.xchin_xs2_n2) v(xdut.xa1.xchin_xs2_h) v(xdut.xa1.xchin_xs2_phf)
-save v(xdut.xa1.xchin_xs3_g) v(xdut.xa1.xchin_xs3_t) v(xdut.xa1.xchin_xs3_b) v(xdut.xa1.xchin_xs3_q) v(xdut.xa1.xchin_xs3_n1) v(xdut.xa1.xchin_xs3_phib) v(xdut.xa1.xchin_xs3_n2) v(xdut.xa1.xchin_xs3_h) v(xdut.xa1.xchin_xs3_phf)
-save v(xdut.xa1.xchin_xs4_g) v(xdut.xa1.xchin_xs4_t) v(xdut.xa1.xchin_xs4_b) v(xdut.xa1.xchin_xs4_q) v(xdut.xa1.xchin_xs4_n1) v(xdut.xa1.xchin_xs4_phib) v(xdut.xa1.xchin_xs4_n2) v(xdut.xa1.xchin_xs4_h) v(xdut.xa1.xchin_xs4_phf)
-save v(xdut.xa1.xchvir_xs1_g) v(xdut.xa1.xchvir_xs1_t) v(xdut.xa1.xchvir_xs1_b) v(xdut.xa1.xchvir_xs1_q) v(xdut.xa1.xchvir_xs1_n1) v(xdut.xa1.xchvir_xs1_phib) v(xdut.xa1.xchvir_xs1_n2) v(xdut.xa1.xchvir_xs1_h) v(xdut.xa1.xchvir_xs1_phf)
-save v(xdut.xa1.xchvir_xs2_g) v(xdut.xa1.xchvir_xs2_t) v(xdut.xa1.xchvir_xs2_b) v(xdut.xa1.xchvir_xs2_q) v(xdut.xa1.xchvir_xs2_n1) v(xdut.xa1.xchvir_xs2_phib) v(xdut.xa1.xchvir_xs2_n2) v(xdut.xa1.xchvir_xs2_h) v(xdut.xa1.xchvir_xs2_phf)
-save v(xdut.xa1.xchvir_xs3_g) v(xdut.xa1.xchvir_xs3_t) v(xdut.xa1.xchvir_xs3_b) v(xdut.xa1.xchvir_xs3_q) v(xdut.xa1.xchvir_xs3_n1) v(xdut.xa1.xchvir_xs3_phib) v(xdut.xa1.xchvir_xs3_n2) v(xdut.xa1.xchvir_xs3_h) v(xdut.xa1.xchvir_xs3_phf)
-save v(xdut.xa1.xchvir_xs4_g) v(xdut.xa1.xchvir_xs4_t) v(xdut.xa1.xchvir_xs4_b) v(xdut.xa1.xchvir_xs4_q) v(xdut.xa1.xchvir_xs4_n1) v(xdut.xa1.xchvir_xs4_phib) v(xdut.xa1.xchvir_xs4_n2) v(xdut.xa1.xchvir_xs4_h) v(xdut.xa1.xchvir_xs4_phf)
+save v(xdut.xa1.xchin_xs1_g) v(xdut.xa1.xchin_xs1_t) v(xdut.xa1.xchin_xs1_b) v(xdut.xa1.xchin_xs1_q) v(xdut.xa1.xchin_xs1_n1) v(xdut.xa1.xchin_xs1_phib)
+save v(xdut.xa1.xchin_xs2_g) v(xdut.xa1.xchin_xs2_t) v(xdut.xa1.xchin_xs2_b) v(xdut.xa1.xchin_xs2_q) v(xdut.xa1.xchin_xs2_n1) v(xdut.xa1.xchin_xs2_phib)
+save v(xdut.xa1.xchin_xs3_g) v(xdut.xa1.xchin_xs3_t) v(xdut.xa1.xchin_xs3_b) v(xdut.xa1.xchin_xs3_q) v(xdut.xa1.xchin_xs3_n1) v(xdut.xa1.xchin_xs3_phib)
+save v(xdut.xa1.xchin_xs4_g) v(xdut.xa1.xchin_xs4_t) v(xdut.xa1.xchin_xs4_b) v(xdut.xa1.xchin_xs4_q) v(xdut.xa1.xchin_xs4_n1) v(xdut.xa1.xchin_xs4_phib)
+save v(xdut.xa1.xchvir_xs1_g) v(xdut.xa1.xchvir_xs1_t) v(xdut.xa1.xchvir_xs1_b) v(xdut.xa1.xchvir_xs1_q) v(xdut.xa1.xchvir_xs1_n1) v(xdut.xa1.xchvir_xs1_phib)
+save v(xdut.xa1.xchvir_xs2_g) v(xdut.xa1.xchvir_xs2_t) v(xdut.xa1.xchvir_xs2_b) v(xdut.xa1.xchvir_xs2_q) v(xdut.xa1.xchvir_xs2_n1) v(xdut.xa1.xchvir_xs2_phib)
+save v(xdut.xa1.xchvir_xs3_g) v(xdut.xa1.xchvir_xs3_t) v(xdut.xa1.xchvir_xs3_b) v(xdut.xa1.xchvir_xs3_q) v(xdut.xa1.xchvir_xs3_n1) v(xdut.xa1.xchvir_xs3_phib)
+save v(xdut.xa1.xchvir_xs4_g) v(xdut.xa1.xchvir_xs4_t) v(xdut.xa1.xchvir_xs4_b) v(xdut.xa1.xchvir_xs4_q) v(xdut.xa1.xchvir_xs4_n1) v(xdut.xa1.xchvir_xs4_phib)
 tran 1n 75u 0 1n
 let ipvdd = -i(vpvdd)
 let iavdd = -i(vavdd)
@@ -58,7 +58,7 @@ wrdata power.dat v(outp) v(outn) v(sp) v(sn) v(pvdd_src) v(avdd) i(vload) ipvdd 
 *   g5_vgoff_v: reverse gate voltage to the farther terminal, max(Vd, Vs) - Vg (nfet), Vg - min(Vd, Vs) (pfet):
 *             an off device's gate to drain, which the family's drain rating covers (V_DS, 10.5 V by its name);
 *   g5_vds_v: |Vd - Vs|.
-* 1.8 V figure lv_v: the largest |Vgs|, |Vgd|, |Vds| over the devices of each of the eight bootstrapped
+* 1.8 V figure lv_v: the largest |Vgs|, |Vgd|, |Vds| over the ten devices of each of the eight bootstrapped
 * switches (the switch's gate to its grounded body excepted, as designed: a1_bsw.spice); the AVDD gates of
 * fb_chopper and hbridge sit between AVDD and AGND (lv_rail_v).
 set sd = ( xdut.fbp xdut.fbp xdut.fbn xdut.fbn xdut.fbp xdut.fbp xdut.fbn xdut.fbn outp outp outn outn )
@@ -93,6 +93,7 @@ let g5_rail_v = vecmax(v(pvdd) - v(pgnd))
 set bw = ( xchin_xs1 xchin_xs2 xchin_xs3 xchin_xs4 xchvir_xs1 xchvir_xs2 xchvir_xs3 xchvir_xs4 )
 set bi = ( inp inn inp inn xdut.xa1.xp xdut.xa1.xn xdut.xa1.xp xdut.xa1.xn )
 set bo = ( xdut.xa1.rp xdut.xa1.rn xdut.xa1.rn xdut.xa1.rp xdut.xa1.sp xdut.xa1.sn xdut.xa1.sn xdut.xa1.sp )
+set bp = ( xdut.xa1.pha xdut.xa1.pha xdut.xa1.phb xdut.xa1.phb xdut.xa1.pha xdut.xa1.pha xdut.xa1.phb xdut.xa1.phb )
 let lv_v = 0
 foreach i 1 2 3 4 5 6 7 8
   let g = v(xdut.xa1.$bw[$i]_g)
@@ -100,23 +101,18 @@ foreach i 1 2 3 4 5 6 7 8
   let b = v(xdut.xa1.$bw[$i]_b)
   let q = v(xdut.xa1.$bw[$i]_q)
   let n1 = v(xdut.xa1.$bw[$i]_n1)
-  let n2 = v(xdut.xa1.$bw[$i]_n2)
-  let h = v(xdut.xa1.$bw[$i]_h)
-  let phf = v(xdut.xa1.$bw[$i]_phf)
   let phib = v(xdut.xa1.$bw[$i]_phib)
   let vi = v($bi[$i])
   let vo = v($bo[$i])
+  let ph = v($bp[$i])
   let a = v(avdd)
-* MSW, MC, MT, MGT, MG1, MG2, MB1, MB2, MBH, MK, MQ, MQP and the two inverters (PHF to PHIB, N1 to H): every
-* pair of terminals not on AGND
+* MSW, MC, MT, MG1, MG2, MB1, MB2, MK, MQ, MQP: every pair of terminals not on AGND
   let m1 = max(max(vecmax(abs(g - vo)), vecmax(abs(g - vi))), max(vecmax(abs(vo - vi)), vecmax(abs(t - g))))
   let m2 = max(max(vecmax(abs(g - a)), vecmax(abs(t - a))), max(vecmax(abs(g - q)), vecmax(abs(q - t))))
-  let m3 = max(max(vecmax(abs(t - n2)), vecmax(abs(g - n2))), max(vecmax(abs(n2 - a)), vecmax(abs(a - n1))))
-  let m4 = max(max(vecmax(abs(n2 - n1)), vecmax(abs(n1 - phib))), max(vecmax(abs(b - phib)), vecmax(abs(b - g))))
-  let m5 = max(max(vecmax(abs(b - vi)), vecmax(abs(b - h))), max(vecmax(abs(h - n1)), vecmax(abs(h - a))))
-  let m6 = max(max(vecmax(abs(q - phf)), vecmax(abs(phf - b))), max(vecmax(abs(q - b)), vecmax(abs(phf - a))))
-  let m7 = max(max(vecmax(abs(q - a)), vecmax(abs(phib - phf))), vecmax(abs(phib - a)))
-  let lv_v = max(lv_v, max(max(max(m1, m2), max(m3, m4)), max(max(m5, m6), m7)))
+  let m3 = max(max(vecmax(abs(a - n1)), vecmax(abs(g - n1))), max(vecmax(abs(n1 - phib)), vecmax(abs(b - phib))))
+  let m4 = max(max(vecmax(abs(b - g)), vecmax(abs(b - vi))), max(vecmax(abs(q - ph)), vecmax(abs(ph - b))))
+  let m5 = max(max(vecmax(abs(q - b)), vecmax(abs(ph - a))), vecmax(abs(q - a)))
+  let lv_v = max(lv_v, max(max(max(m1, m2), max(m3, m4)), m5))
 end
 let lv_rail_v = vecmax(v(avdd))
 echo "g5_vgs_v = $&g5_vgs_v"

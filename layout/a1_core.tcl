@@ -21,8 +21,8 @@ proc rect {layer x1 y1 x2 y2} {box values $x1 $y1 $x2 $y2; paint $layer}
 # ---- device table ----
 # Every size is the schematic's (cells/a1_*.spice, with the reasons for it); the table only says where it sits.
 # dev ROW NAME TYPE SIZE NETS. TYPE: n p (01v8), nl pl (01v8_lvt): SIZE {W L nf}, NETS {D G S B}.
-# r, r35: res_high_po_1p41, res_high_po_0p35, SIZE {l}, NETS {R0 R1 B}; c: cap_mim_m3_1, SIZE {side}, NETS {top bottom}.
-set gen {n nfet_01v8 p pfet_01v8 nl nfet_01v8_lvt pl pfet_01v8_lvt r res_high_po_1p41 r35 res_high_po_0p35 c cap_mim_m3_1}
+# r: res_high_po_1p41, SIZE {l}, NETS {R0 R1 B}; c: cap_mim_m3_1, SIZE {side}, NETS {top bottom}.
+set gen {n nfet_01v8 p pfet_01v8 nl nfet_01v8_lvt pl pfet_01v8_lvt r res_high_po_1p41 c cap_mim_m3_1}
 proc dev {row name type size nets} {global rows; lappend rows($row) [list $name $type $size $nets]}
 
 # a1_cmfb_inv, a1_cmfb_nor2, a1_cmfb_tg, a1_core_nor2, a1_core_nand2 (the sizes of their subcircuits)
@@ -40,28 +40,20 @@ proc tg {row p a b c cb} {
     dev $row ${p}N nl {0.42 0.15 1} [list $a $c $b AGND]
     dev $row ${p}P pl {0.42 0.35 1} [list $a $cb $b AVDD]
 }
-# a1_bsw: bootstrapped switch VIN-VOUT on PHI, switch width wsw (fingers of 5 um), CB a square of side cbw.
-# Order: G's six devices side by side (its wire shares CB's charge), then Q's, then PHF's (RF at the pair's
-# middle, where PHA/PHB drop in); a net's track spans its pins, so this gives G 29-37 fF, PHF 26-31 fF.
+# a1_bsw: bootstrapped switch VIN-VOUT on PHI, switch width wsw (fingers of 5 um), CB a square of side cbw
 proc bsw {row p vin vout phi wsw cbw} {
-    dev $row ${p}MG2 n {1 0.15 1} [list ${p}N1 ${p}PHIB AGND AGND]
-    dev $row ${p}HN nl {2 0.15 1} [list ${p}H ${p}N1 AGND AGND]
-    dev $row ${p}HP p {0.42 0.15 1} [list ${p}H ${p}N1 AVDD AVDD]
-    dev $row ${p}MBH n {8 0.15 2} [list ${p}B ${p}H AGND AGND]
-    dev $row ${p}MB1 n {1 0.15 1} [list ${p}B ${p}PHIB AGND AGND]
-    dev $row ${p}CB c [list $cbw] [list ${p}T ${p}B]
-    dev $row ${p}MB2 n {2 0.15 1} [list ${p}B ${p}G $vin AGND]
+    inv $row ${p}I $phi ${p}PHIB
     dev $row ${p}MSW n [list $wsw 0.15 [expr {max(1, int($wsw / 5))}]] [list $vout ${p}G $vin AGND]
-    dev $row ${p}MG1 n {1 0.15 1} [list ${p}N2 AVDD ${p}N1 AGND]
-    dev $row ${p}MGT nl {1 0.15 1} [list ${p}G ${p}T ${p}N2 AGND]
+    dev $row ${p}CB c [list $cbw] [list ${p}T ${p}B]
     dev $row ${p}MC p {1 0.35 1} [list ${p}T ${p}G AVDD ${p}T]
     dev $row ${p}MT p {2 0.35 1} [list ${p}G ${p}Q ${p}T ${p}T]
+    dev $row ${p}MG1 n {1 0.15 1} [list ${p}G AVDD ${p}N1 AGND]
+    dev $row ${p}MG2 n {1 0.15 1} [list ${p}N1 ${p}PHIB AGND AGND]
+    dev $row ${p}MB1 n {1 0.15 1} [list ${p}B ${p}PHIB AGND AGND]
+    dev $row ${p}MB2 n {2 0.15 1} [list ${p}B ${p}G $vin AGND]
+    dev $row ${p}MK n {0.5 0.15 1} [list ${p}Q $phi ${p}B AGND]
     dev $row ${p}MQ n {0.5 0.15 1} [list ${p}Q ${p}G ${p}B AGND]
-    dev $row ${p}MK n {0.5 0.15 1} [list ${p}Q ${p}PHF ${p}B AGND]
-    dev $row ${p}MQP p {0.5 0.35 1} [list ${p}Q ${p}PHF AVDD AVDD]
-    inv $row ${p}I ${p}PHF ${p}PHIB
-    dev $row ${p}CF n {1 1 1} [list AGND ${p}PHF AGND AGND]
-    dev $row ${p}RF r35 {8.5} [list $phi ${p}PHF AGND]
+    dev $row ${p}MQP p {0.5 0.35 1} [list ${p}Q $phi AVDD AVDD]
 }
 # a chopper's switch pair in one row, the second mirrored (its devices in reverse order)
 proc bswpair {row p1 vin1 vout1 p2 vin2 vout2 phi wsw cbw} {
@@ -207,7 +199,6 @@ proc place {row name type size nets x y} {
     global gen
     set g sky130::sky130_fd_pr__[dict get $gen $type]
     if {$type eq "r"} {set par [list w 1.41 l [lindex $size 0]]
-    } elseif {$type eq "r35"} {set par [list w 0.35 l [lindex $size 0]]
     } elseif {$type eq "c"} {set par [list w [lindex $size 0] l [lindex $size 0]]
     } else {lassign $size w l nf; set par [list w [expr {double($w) / $nf}] l $l nf $nf m 1]}
     # make the device's cell (one for each set of sizes) and read it; then place its left and bottom edges at x, y
@@ -226,16 +217,9 @@ proc place {row name type size nets x y} {
         pin [lindex $nets 0] m4 [expr {$ox + ($a + $c) / 2}] [expr {$oy + $d}]
         lassign [span [dict get $R via3]] a b c d
         pin [lindex $nets 1] m4 [expr {$ox + ($a + $c) / 2}] [expr {$oy + $d}]
-    } elseif {$type eq "r" || $type eq "r35"} {
+    } elseif {$type eq "r"} {
         set top {}; set bot {}
         foreach r [dict get $R metal1] {if {[lindex $r 1] > 0} {lappend top $r} else {lappend bot $r}}
-        # the 0.35 um heads' contacts are narrower than the two drops: metal1 out to each pad
-        if {$type eq "r35"} {
-            lassign [span $top] a b c d
-            rect metal1 [expr {$ox - 86}] [expr {$oy + $d - 72}] [expr {$ox + $c}] [expr {$oy + $d - 8}]
-            lassign [span $bot] a b c d
-            rect metal1 [expr {$ox + $a}] [expr {$oy + $b + 8}] [expr {$ox + 86}] [expr {$oy + $b + 72}]
-        }
         lassign [span $top] a b c d
         pin [lindex $nets 0] m1 [expr {$ox - 60}] [expr {$oy + $d - 40}]
         lassign [span $bot] a b c d

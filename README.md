@@ -48,6 +48,23 @@ Pins: `jurlo INP INN CLK RST_N DIV20 OUTP OUTN AVDD AGND PVDD PGND`. DIV20 (divi
 
 ## Results
 
+**Issue 12 (power-up start, the fourth cut's cells, the synchronised release, the switch fix; run S9).** S9 is
+`.ci/run` on a clean clone of commit b9f5656 (2026-12-23, 8 cores, every whole-circuit bench from power-up, the
+psrr bench at reltol 3e-4). Its figures, read from its run folders (docs/design.md has the runs before it):
+- PSRR at 20 kHz: tt 86.06 / 86.10, ss_cold **67.19 / 66.37**, ss_hot 93.57 / 82.88, ff_cold 86.66 / 84.81,
+  ff_hot 85.74 / 85.42 dB (samples 1 / 2), on floors of 101.99 / 91.17, 81.43 / 77.68, 97.40 / 91.96,
+  93.81 / 91.75, 101.57 / 98.70 dB: every figure but ss_hot sample 1 (3.8 dB) is 5-16 dB clear of its floor, so
+  they are measurements. ss_cold misses the locked 70 dB: the switch fix of a1_bsw caused it (run V3: 89.43 dB at ss_cold sample 1
+  with the previous a1_core), so that fix is taken back (docs/failures.md); the commit after S9 has not been
+  through `.ci/run`.
+- Gain 12.124-12.205 dB, efficiency 83.4-87.9 % at the five corners; idle 9.91 mW at tt; bridge gate drive
+  4.53-5.53 V (limit 5.6); the switches' 1.8 V devices 1.742-1.944 V at 0.5 W (limit 1.95).
+- No whole-circuit run needed ngspice's transient fallback.
+- S9 failed: psrr_20k at ss_cold, chop_regular_psrr and chop_regular_power (the power-up pulse on CHOPLV,
+  fixed since in measure.py), and the pending row stress_lv_power under which nothing failed.
+
+The table below is the second cut's and issue 7's (runs S3 and S7), not yet redone from S9.
+
 Every figure below comes from one run, named in the last column:
 
 - **S3**: the second cut, 2026-12-22, A1 extracted in every whole-circuit bench, five corners (tt; ss_cold: ss,
@@ -74,8 +91,9 @@ Every PSRR figure but two (ss_cold and ss_hot sample 2, 11 and 13 dB above their
 record's floor (the 40 and 60 kHz bins, printed as floor_db): those bound the PSRR rather than measure it (review
 D9; the floor is the solver's, and its fix does not fit CI yet: docs/design.md).
 
-At ff_cold the power run and the psrr run of sample 2 reached their operating point only by ngspice's transient
-fallback (review D10, open): their figures are of a circuit without a defined DC state.
+In S3 and S7, at ff_cold, the power run and the psrr runs reached their operating point only by ngspice's
+transient fallback (review D10): those figures are of a circuit without a defined DC state. Since issue 12 every
+whole-circuit bench starts from power-up (S9: no fallback).
 
 The specification's rows (signoff/jurlo.limits.toml):
 

@@ -206,11 +206,10 @@ both outputs float together at ~0.2 V (no differential); from 1 us every held no
   (-450 mV if both drives started at once), about 2 mV per ns of late TREL. RST_N is a false path in the flow
   (flow/chop_clock/constraint.sdc); TREL's reset of the other flops is timed with them. In seq_rst at ss_cold
   (run SQ5) the output average is 36.1-36.3 mV at the RST_N phases and CH_in's first-chop ratio 1.00008.
-- **The bootstrapped switch (stress_lv).** a1_bsw gains a bottom-plate hold (MBH, gated by H = NOT(N1)), a third
-  device in the gate pull-down (MGT, gated by the top plate) and PHI through 10 kohm and an 8 fF MOS cap (PHF);
-  its ports are unchanged, and a1_core is redrawn with the new devices (signoff/a1.toml). The lv_v figure of the
-  power and idle benches covers the new nets. MG2 stays at W 1 (at minimum width MG1 read 1.91 V at ff_hot and
-  the gate turned off ~0.2 ns later); MGT and the hold inverter's nfet are lvt (docs/failures.md).
+- **The bootstrapped switch (stress_lv): built and taken back.** a1_bsw with a bottom-plate hold, a cascoded gate
+  pull-down and a filtered PHI, drawn in a1_core, held every 1.8 V device at 1.742-1.944 V in S9's power runs,
+  but cost the whole circuit's PSRR at ss_cold (67 dB; 89 dB with the previous extraction, run V3). It is kept as
+  docs/unlanded/bsw-stress.patch and the rows stay listed (docs/failures.md).
 - **The psrr bench runs at reltol 3e-4 (review D9, E4).** At tt, sample 1, from power-up with the fourth cut's
   cells (run RT1, `make runtime`'s settings), reltol 1e-3 gave PSRR 95.37 dB on a floor of 81.11 dB: the tone
   bin 14 dB under the floor bins, so no measurement; reltol 3e-4 gave 85.75 dB on a floor of 98.01 dB, a

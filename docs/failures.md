@@ -437,3 +437,9 @@ A2 CMFB failure below is not shown either.
   tools/measure.py chopgap --from counts the half-periods from the first chop transition after RST_N's release
   (7.74 us): 10.493-10.507 CLK periods, chop_irregular = 0 on the same record (tests: chop_powerup_glitch.dat).
   The pulse itself is in reset (EN = 0, the integrators held) and is listed in docs/design.md's latch table.
+- **PSRR at ss_cold fell to 67 dB with this issue's cells (S9), below the locked 70 dB.** The psrr run of
+  ss_cold sample 1 was rerun from S9's own run folder with one block swapped back (runs V1-V3, ngspice on copies
+  of that folder with S9's start-up file): the second cut's bridge 65.75 dB (V1), the a1_core extraction from
+  before the switch fix 89.43 dB on a floor of 90.55 dB (V3, a bound). So the switch fix of a1_bsw (above) caused
+  it; cause inside the switch not shown. Fix: a1_bsw and a1_core's layout are back to the fourth cut's
+  (docs/unlanded/bsw-stress.patch keeps the fix); stress_lv_power and stress_lv_idle are listed again.
