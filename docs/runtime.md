@@ -114,3 +114,23 @@ a1_core 374 (extracted: its resistor and MIM units and the eight bootstrapped sw
 100: shifters, dead-time RC, the taper-4 chains, the hold devices), carrier 47, a2 33, comparator 30, bias 25.
 Device evaluation is ~68 % of a run's CPU (tool notes), so fewer devices in the drivers and replicas is the
 circuit lever left; it is a design change and not made here.
+
+CI at issue 12 (run S9): `.ci/run` on a clean clone of commit b9f5656, timed by `/usr/bin/time -v` on this 8-core
+machine while other runs took 3-4 cores beside it (runtime RT2 and the bisection runs V1-V3): 2 h 5 min 57 s of wall
+time, exit 2 (SIGNOFF FAIL: docs/failures.md, README.md), 44483 s of user and 424 s of system CPU: 748 minutes of
+CPU. On a 2-core machine that needs at least 374 minutes, three times CI's limit of 120: **CI does not fit a 2-core
+machine**, and on 8 cores it exceeds 120 minutes too when the machine is shared. The options left: fewer devices in
+the drivers and replicas (docs/runtime.md above, not made), the 5 ns step cap at reltol 3e-4 (below), and a cheaper psrr record; no row of the lock
+leaves CI.
+
+RT2, the settings at reltol 3e-4 (same template as RT1, run beside S9): the 2 ns cap and trtol 7 were stopped
+after 11.8 minutes to give S9 the cores; the 5 ns cap ran through:
+
+| setting | reltol | max step | trtol | CPU (min) | timepoints | rejected | psrr_db | floor_db | run |
+|---|---|---|---|---|---|---|---|---|---|
+| r3e-4_h5 | 3e-4 | 5 ns | 1 | 29.3 | 265916 | 73461 | 85.86 | 102.56 | RT2 |
+
+At tt, sample 1, that setting cleared the floor by more than reltol 3e-4 with the 1 ns cap (102.6 against 98.0
+dB), read the same PSRR within 0.11 dB, and took 29.3 minutes of CPU against 44.4 (0.66x; 0.87x of reltol 1e-3
+with the 1 ns cap). It is the fastest floor-proof setting found, but only at tt: it is not adopted until the five
+corners show it (the 5 ns cap misplaced edges at reltol 1e-3 in the first cut, benches/psrr.sp).
