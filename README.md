@@ -53,8 +53,9 @@ Pins: `jurlo INP INN CLK RST_N DIV20 OUTP OUTN AVDD AGND PVDD PGND`. DIV20 (divi
 psrr bench at reltol 3e-4). Its figures, read from its run folders (docs/design.md has the runs before it):
 - PSRR at 20 kHz: tt 86.06 / 86.10, ss_cold **67.19 / 66.37**, ss_hot 93.57 / 82.88, ff_cold 86.66 / 84.81,
   ff_hot 85.74 / 85.42 dB (samples 1 / 2), on floors of 101.99 / 91.17, 81.43 / 77.68, 97.40 / 91.96,
-  93.81 / 91.75, 101.57 / 98.70 dB: every figure but ss_hot sample 1 (3.8 dB) is 5-16 dB clear of its floor, so
-  they are measurements. ss_cold misses the locked 70 dB: the switch fix of a1_bsw caused it (run V3: 89.43 dB at ss_cold sample 1
+  93.81 / 91.75, 101.57 / 98.70 dB. tt sample 1, both ss_cold samples and both ff_hot samples are 11-16 dB
+  clear of their floors (measurements); tt sample 2, both ss_hot and both ff_cold samples are 3.8-9.1 dB from
+  theirs, so they bound PSRR rather than measure it. ss_cold misses the locked 70 dB: the switch fix of a1_bsw caused it (run V3: 89.43 dB at ss_cold sample 1
   with the previous a1_core), so that fix is taken back (docs/failures.md); the commit after S9 has not been
   through `.ci/run`.
 - Gain 12.124-12.205 dB, efficiency 83.4-87.9 % at the five corners; idle 9.91 mW at tt; bridge gate drive

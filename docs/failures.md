@@ -420,7 +420,7 @@ A2 CMFB failure below is not shown either.
   came later: the run is longer. Carrier start mean over the first period: -3.5 to +6.5 mV at the five corners,
   about 2 mV more per ns of late TREL.
 - **stress_lv_power, stress_lv_idle: the bootstrapped switch's turn-on and turn-off stress (redone from the third
-  cut's notes).** Cause: a floating bottom plate dipped to -0.5 V; the gate pull-down's AVDD cascode carried
+  cut's notes; taken back after S9, see the PSRR entry below).** Cause: a floating bottom plate dipped to -0.5 V; the gate pull-down's AVDD cascode carried
   2.5 V at turn-off; PHI overshot AVDD by ~45 mV at the local inverter. Fix (cells/a1_bsw.spice, drawn in
   a1_core): MBH holds the bottom plate, gated by H = NOT(N1); MGT (gated by the top plate) cascodes MG1 and MG2;
   PHI reaches the switch through 10 kohm and an 8 fF MOS cap. Slips on the way (helper runs): standard-threshold
@@ -439,7 +439,11 @@ A2 CMFB failure below is not shown either.
   The pulse itself is in reset (EN = 0, the integrators held) and is listed in docs/design.md's latch table.
 - **PSRR at ss_cold fell to 67 dB with this issue's cells (S9), below the locked 70 dB.** The psrr run of
   ss_cold sample 1 was rerun from S9's own run folder with one block swapped back (runs V1-V3, ngspice on copies
-  of that folder with S9's start-up file): the second cut's bridge 65.75 dB (V1), the a1_core extraction from
-  before the switch fix 89.43 dB on a floor of 90.55 dB (V3, a bound). So the switch fix of a1_bsw (above) caused
+  of that folder with S9's start-up file): the second cut's bridge 65.75 dB (V1), the second cut's comparator 65.85
+  dB (V2), the a1_core extraction from before the switch fix 89.43 dB on a floor of 90.55 dB (V3, a bound). So the switch fix of a1_bsw (above) caused
   it; cause inside the switch not shown. Fix: a1_bsw and a1_core's layout are back to the fourth cut's
   (docs/unlanded/bsw-stress.patch keeps the fix); stress_lv_power and stress_lv_idle are listed again.
+- **Process slip: a pending row left under a met figure.** S9 failed "nothing fails under the pending row
+  stress_lv_power": the row was kept because only ff_hot had been run with the switch fix, and all five corners
+  met. Fix: the row now stands only because the fix is taken back (2.17-2.19 V, PW4); pending rows follow runs,
+  not expectations, and a row that a whole-corner run may meet is checked before CI.
