@@ -9,6 +9,8 @@
 * res_high_po's two resistors (head and body, at tnom, with their models' tc1, tc2 and tnom), each MOSFET's delvto.
 .control
 set num_threads=1
+* twelve digits: the probe row compares one device to 0.001 ohm in 2937
+set numdgt=12
 alter vavdd dc = 0
 alter @vpvdd[sin] = [ 0 0 20e3 ]
 op

@@ -21,7 +21,7 @@ extracted, or A1 alone extracted.
 |---|---|---|---|
 | INP, INN | analog in | AVDD | differential input, common mode 0.9 V +- 0.2 V, from a source of 100 ohm a side |
 | CLK | in | AVDD | the bench clock, 2.1 MHz at AVDD swing; carrier, PWM and chop timing follow it. Duty 50 +- 0.1 % for now: the carrier turns a duty error into a differential mean of ~19 mV per 0.1 % (review D13, open; the plan's 45 to 55 % needs the carrier's servo, architecture.md) |
-| RST_N | in | AVDD logic | reset, active low: holds the chopping clock, EN and the carrier at their start values. No synchroniser yet: a release is timed as an input 1 to 100 ns after CLK's rise (pending: rst-sync) |
+| RST_N | in | AVDD logic | reset, active low, asynchronous: holds the chopping clock, EN and the carrier at their start values. Its release passes two CLK flops (chop_clock); the carrier starts on the next rising CLK edge, EN 3 CLK periods later and the first chop 1 period after EN |
 | DIV20 | in | AVDD logic | 1 divides CLK by 20 (chop at 105 kHz, a test setting); 0 by 21 (100 kHz). Pulled down inside: floating reads 0 |
 | OUTP, OUTN | out | PVDD | the bridge's two legs, each switching between PGND and PVDD (AD mode: OUTP from PWM, OUTN from PWMB); the load sits between them |
 | AVDD, AGND | supply | | 1.7 to 1.9 V: analog blocks, logic, low-voltage choppers (1.8 V devices) |

@@ -447,3 +447,21 @@ A2 CMFB failure below is not shown either.
   stress_lv_power": the row was kept because only ff_hot had been run with the switch fix, and all five corners
   met. Fix: the row now stands only because the fix is taken back (2.17-2.19 V, PW4); pending rows follow runs,
   not expectations, and a row that a whole-corner run may meet is checked before CI.
+- **stress_lv, third attempt: the bottom plate driven to VIN early (not kept).** Runs B1 and B2: benches/blk/
+  bsw_stress.sp from docs/unlanded/bsw-stress.patch, nominal, at ss_cold and ff_hot, once with each a1_bsw, every
+  inner node written out and each device's gate-drain, gate-source and drain-source voltage read from it. B1, the
+  cell as it stands: 2.066 V at ff_hot (MG1's drain to source at turn-off; MK 2.01 V, MQP 2.02 V at turn-on),
+  CH_vir on in 2.3-3.1 ns (95 % of its drive) at ss_cold. B1, attempt 2's cell: CH_vir on in 4.6-6.1 ns at
+  ss_cold, longer as X rises, and 45 mV less drive: the hold MBH is released through N1, which reaches only
+  ~0.8 V there, and while it holds, MB2 draws from X into AGND. That is the suspect for attempt 2's PSRR loss at
+  ss_cold; it was not shown in the whole circuit. B2, attempt 3 (docs/unlanded/bsw-attempt3.patch): MBI drives B
+  to VIN from PHI delayed by two inverters, and MGT (gate T) cascodes the gate pull-down. Worst 1.977 V at ff_hot
+  (MGT's gate to source at turn-off), and CH_vir's turn-on at ss_cold 5.1 ns with 64 mV less drive: B rises
+  before G, the top plate rises past AVDD while MC's gate is still low, and MC returns its charge to AVDD. With
+  MBI gated by PHI itself it is worse (2.31 V, 20.8 ns). Not kept; both rows stay listed with three attempts.
+  The lesson for a fourth: B may follow VIN only once G is up, so the dip must be held from AGND by a hold whose
+  release does not wait on a threshold at ss_cold, or made smaller at its source (the gate charge MT takes from T).
+- **probe_draw_gap_ohm: the psrr bench echoed the probe to six digits.** S9 read a gap of 0.0023 ohm (limit 0.001)
+  between the psrr runs and the model's mismatch deck. Cause: ngspice's echo prints six significant digits
+  (2937.65, a step of 0.01 ohm) and the model's print seven. Fix: both decks print it with numdgt 12 (the psrr
+  deck after its wrdata, so psrr.dat is written as before).

@@ -51,7 +51,7 @@ commit named where it matters); **A1**, `signoff run signoff/a1.toml` at commit 
 
 | case | finding | handled by | shown by | status |
 |---|---|---|---|---|
-| D1 | CH_fb gates past their rating | fb_chopper: 20 pF on each 1 kohm sense line (the dead-time spikes cannot cross it) and a reduced-swing CH_fb drive, nfet gates 0 to VGH and pfet gates VGL to PVDD with VGH = PVDD - VGL = 9/11 PVDD; issue 12: the bridge's power gates between PVDD/24 and 23/24 PVDD (a cascode in each last driver stage and a hold device); a1_bsw's bottom-plate hold, cascoded gate pull-down and filtered PHI were built and taken back (PSRR at ss_cold) | rows stress_chfb_vgs_power, stress_chfb_vgs_idle, stress_g5_vgs_power, stress_lv_power, stress_lv_idle (benches/power.sp, idle.sp: the largest voltages over the run); PW4 (fourth cut, before the switch fix): g5 gate drive 5.528 / 5.523 V at ff_cold / ff_hot (was 5.694 / 5.746); S9: bridge 4.53-5.53 V at five corners; the redone switch 1.742-1.944 V at 0.5 W in S9, but it cost PSRR at ss_cold (docs/failures.md) and is taken back | CH_fb and the bridge's devices met; the 1.8 V devices of the switches unmet, listed (docs/unlanded/bsw-stress.patch) |
+| D1 | CH_fb gates past their rating | fb_chopper: 20 pF on each 1 kohm sense line (the dead-time spikes cannot cross it) and a reduced-swing CH_fb drive, nfet gates 0 to VGH and pfet gates VGL to PVDD with VGH = PVDD - VGL = 9/11 PVDD; issue 12: the bridge's power gates between PVDD/24 and 23/24 PVDD (a cascode in each last driver stage and a hold device); a1_bsw's bottom-plate hold, cascoded gate pull-down and filtered PHI were built and taken back (PSRR at ss_cold); a third switch, its bottom plate driven to VIN early, failed on a block bench (runs B1, B2: docs/failures.md) | rows stress_chfb_vgs_power, stress_chfb_vgs_idle, stress_g5_vgs_power, stress_lv_power, stress_lv_idle (benches/power.sp, idle.sp: the largest voltages over the run); PW4 (fourth cut, before the switch fix): g5 gate drive 5.528 / 5.523 V at ff_cold / ff_hot (was 5.694 / 5.746); S9: bridge 4.53-5.53 V at five corners; the redone switch 1.742-1.944 V at 0.5 W in S9, but it cost PSRR at ss_cold (docs/failures.md) and is taken back | CH_fb and the bridge's devices met; the 1.8 V devices of the switches unmet, listed with three attempts (docs/unlanded/bsw-stress.patch, bsw-attempt3.patch) |
 | D2 | A1's CMFB loop broken at the wrong point, one phase | benches/loops.sp: a replica of the sink gates on the return side, both SC phases, the lower margin reported | pm_a1_cmfb (locked), pm_a1_cmfb_p1/_p2; H: 86.2-94.3 deg over five corners | met |
 | D3 | other feedback amplifiers show no margin | benches/loops_cm.sp (new); the carrier's CMFB pair degenerated (its margin was 37.6-54.4 deg on a true break) | pm_a2_cm 83.6-95.6, pm_carrier_dm 80.5-85.2, pm_carrier_cm 65.2-106.7, pm_vcm_buf 90.1-90.7 deg, bias_loop largest loop gain -4.2 to -5.0 dB (H, five corners) | met; A2's and the VCM follower's loops are read by injection at the pair's reference gate (shared tail, where that method agreed with a true break within 1.4 deg on the carrier), not by a cut wire |
 | D4 | the PWM loop's margin from a linear stand-in only | benches/loopgain.sp: the whole circuit at 0.5 W with a series differential tone in the feedback path at 290, 410 and 570 kHz, read by measure.py loopgain (whole-period DFT); the stand-in kept | rows pm_mod_tran and mod_fu_tran beside mod_fu_standin; H (A1's schematic): 59.8 deg / 377.6 kHz at tt against the stand-in's 66.6 deg / 394 kHz, 56.7 deg / 397.0 kHz at ff_cold against 63.2 deg / 425 kHz; the loop gains differ by less than 1 dB at 410 kHz | met; the rows run as `make loopgain` (signoff/long/), not in CI (signoff/pending: loopgain-ci); the ff_cold run's operating point came from the transient fallback (D10) |
