@@ -13,9 +13,10 @@
 Rsp incm inp 100
 Rsn incm inn 100
 Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
-* Step control: step limit 5 ns with trtol 1 at reltol 3e-4. At reltol 1e-3 a 5 ns limit with trtol 7 once took
-* one ~1.9 ns step across a whole PWM edge, so a bridge edge landed ~1.1 ns early (63.96 dB at tt); trtol 1 and
-* the tighter reltol place every edge (docs/runtime.md: RT2 and run F5 at the five corners).
+* Step control: step limit 1 ns and trtol 1. With a 5 ns limit (default trtol 7) the simulator at times took one
+* ~1.9 ns step across a whole PWM edge (comparator, bridge logic and gate chains), so that bridge edge landed
+* ~1.1 ns early; 14 of 105 such edges, all at PVDD < 4.93 V, read as 63.96 dB at tt. 1 ns alone still let one
+* deck shift every edge; 1 ns with trtol 1 placed every edge (3.2 ns PWM to output) at the same run time.
 .option trtol=1
 * reltol 3e-4 (default 1e-3) lifts the record's floor (review D9, E4): at tt, sample 1, its bins read 98.0 dB
 * under the ripple against 81.1 at 1e-3, for 1.4x the timepoints (docs/runtime.md, make runtime)
@@ -28,7 +29,7 @@ save v(outp) v(outn) v(pvdd_src) v(xdut.choplv) v(xdut.trip) v(xdut.trin)
 save v(rst_n) v(xdut.vcm) v(xdut.en) v(xdut.chop) v(xdut.xhb.run) v(xdut.xfbc.run) v(xdut.pwm)
 + v(xdut.pwmb) v(xdut.choplvb) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xfbc.ga) v(xdut.xfbc.gb)
 + v(xdut.xa1.pha) v(xdut.xa1.phb)
-tran 1n 75u 0 5n
+tran 1n 75u 0 1n
 let vh = vecmax(v(rst_n))/2
 meas tran t_rst when v(rst_n)=$&vh rise=1
 let t_pu = t_rst - 20e-9
