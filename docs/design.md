@@ -216,3 +216,5 @@ both outputs float together at ~0.2 V (no differential); from 1 us every held no
   measurement 12.3 dB clear of its floor, for 1.41x the timepoints. The other settings and the CPU are in
   docs/runtime.md. Power, idle and the sequencing benches stay at 1e-3: their figures are not read against a
   floor.
+  The 5 ns step cap at 3e-4, faster at tt on the earlier circuit (RT2), left floors of 81.2-92.4 dB at tt,
+  ss_cold and ss_hot on this one (run F5, docs/failures.md), so the 1 ns cap stays.

@@ -465,3 +465,11 @@ A2 CMFB failure below is not shown either.
   between the psrr runs and the model's mismatch deck. Cause: ngspice's echo prints six significant digits
   (2937.65, a step of 0.01 ohm) and the model's print seven. Fix: both decks print it with numdgt 12 (the psrr
   deck after its wrdata, so psrr.dat is written as before).
+- **psrr_floor, the 5 ns step cap at reltol 3e-4 (run F5, not kept).** RT2 had shown it at tt sample 1 on the
+  circuit before the carrier's synchronised release: floor 102.6 dB in 29.3 minutes of CPU. On the circuit as it
+  stands (`signoff sim signoff/jurlo.toml psrr`, the deck of commit 1aaa8c8, eight runs side by side with others on
+  8 cores) the floors read 92.4 / 82.8 dB at tt, 82.1 / 82.6 at ss_cold and 84.5 / 81.2 at ss_hot (samples 1 / 2),
+  and PSRR 87.4 / 81.4, 86.3 / 81.6 and 93.4 / 79.0 dB: all but two within 5 dB of their floor, bounds. Each run
+  took about 55 minutes of CPU, no less than the 1 ns cap on that loaded machine. The ff runs were stopped. Cause
+  not analysed; the bench is back at the 1 ns cap. Lesson: a step setting chosen at one corner on one circuit
+  does not carry to the others.

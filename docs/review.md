@@ -39,7 +39,7 @@ the test or run that shows it handled at this stage, and what is still to come. 
 | 1 | CMFB does not hold the carrier's differential DC | fixed in the design (no drift), still open against its check (listed) | a res_high_po leak across each C_t (780 kohm, tau 3 us, cells/carrier.spice): the differential mean settles instead of drifting (benches/blk/carrier_tran.sp: 0.25-0.28 mV at 25 us for RST_N released at four CLK phases; 19.8 mV with a 50.1 % CLK duty). With the kit's mismatch it settles to 21.4-32.3 mV (run S2), a static offset that the loop integrates away like a comparator offset; the 1 mV check (project row carrier_mean, run with the psrr bench's two mismatch samples a corner) misses and is listed in signoff/pending with three recorded attempts (docs/failures.md) |
 | 2 | no corner runs the level shifters at low AVDD with high PVDD | project rows | ls_flip_lowavdd_highpvdd (benches/lsflip.sp: missed output edges of every AVDD-to-PVDD shifter of hbridge and fb_chopper) and skew_lowavdd_highpvdd (benches/skew.sp), both at ss_cold (slow, -40 C, AVDD 1.7 V) with PVDD 5.6 V (5.5 V plus ripple); ls_flip at every corner |
 | 3 | the 217 Hz PSRR row runs without mismatch | built | the model's bench (signoff/inc/model.toml): in a run with no samples (psrr_217, thdn_1k) tools/model_params.py draws the kit's mismatch itself at seeds 1 and 2 (a copy of the header with MC_MM_SWITCH = 1 and that seed) and tools/model_run.py prints the worst draw and its seed (psrr_217_db_draw); M1: 93.10 dB at tt, from draw 2 |
-| 4 | the same seed gives model and circuit different mismatch | built | the model's mismatch deck is benches/psrr.sp's netlist itself, unchanged up to its .control (tools/model_params.py, benches/model/mismatch.sp), solved unpowered; the drawn R_IN, R_FB and sense units and the switches' and A1 pair's delvto give rin_a/b, rfb_a/b, rsense_p/n, chin_d1-4, chfb_d1-4, a1_vos. One named device (fb_chopper's XRSP1 body, at tnom) is printed by both the psrr runs and the model (rows probe_psrr and probe_model at tt, seeds 1 and 2; goal probe_draw_gap_ohm <= 0.001 ohm); a 0.1 us cut of psrr.sp printed 2934.818 / 2940.481 ohm at seeds 1 / 2, equal to the model's deck, and four more devices (an R_FB unit, a CH_in finger, an A1 pair finger, a CH_fb device) matched too (helper run on a scratch configuration, commit facea30's files). The blocks' own decks (a1_cmrr, skew, the comparator's offset) draw their own instances, not the circuit's: their mismatch is the kit's at the same seed, not the same draw |
+| 4 | the same seed gives model and circuit different mismatch | built | the model's mismatch deck is benches/psrr.sp's netlist itself, unchanged up to its .control (tools/model_params.py, benches/model/mismatch.sp), solved unpowered; the drawn R_IN, R_FB and sense units and the switches' and A1 pair's delvto give rin_a/b, rfb_a/b, rsense_p/n, chin_d1-4, chfb_d1-4, a1_vos. One named device (fb_chopper's XRSP1 body, at tnom) is printed by both the psrr runs and the model (rows probe_psrr and probe_model at tt, seeds 1 and 2; goal probe_draw_gap_ohm <= 0.001 ohm); a 0.1 us cut of psrr.sp printed 2934.818 / 2940.481 ohm at seeds 1 / 2, equal to the model's deck, and four more devices (an R_FB unit, a CH_in finger, an A1 pair finger, a CH_fb device) matched too (helper run on a scratch configuration, commit facea30's files). S9 read a gap of 0.0023 ohm: psrr.sp echoed the probe to six digits; both decks now print twelve, and at tt the psrr runs read 2942.284813509 / 2943.065740104 ohm (run F5) against the model deck's 2942.284814 / 2943.06574 (run M2, `signoff sim signoff/jurlo.toml model --corner tt`). The blocks' own decks (a1_cmrr, skew, the comparator's offset) draw their own instances, not the circuit's: their mismatch is the kit's at the same seed, not the same draw |
 
 ## The design review of the first cut (issue 6, cases D1-D13)
 
@@ -75,5 +75,5 @@ Runs named here are docs/design.md's (P1, E3a/E3b, RT1, PW4, SQ5, MD5) and S9, t
 | E1 | a servo in place of the leak cannot settle in time | not in this issue: the carrier's PI servo is issue 13's | | open (issue 13; signoff/pending: carrier_mean, clk-duty) |
 | E2 | the servo's own offset and cold start land on the mean | not in this issue: issue 13 | | open (issue 13) |
 | E3 | the stalls that a uic start should avoid were uic starts | the power-up start was run on the revised cells at the stalled points before the benches moved to it: E3a (the psrr deck, 16 us, ss_cold, both samples) and E3b (seq_avdd at tt), both by dynamic gmin stepping and run through; then every whole-circuit bench starts from power-up (benches/inc/board.sp) | E3a/E3b (docs/design.md); the logs of PW4, SQ5 and S9's whole-circuit runs: no "transient fallback" note | done |
-| E4 | the run-time target needs about 7x, not 3x | the floor-proof setting measured first, then the step cap and trtol at reltol 1e-4 and 3e-4, and the device count (`make runtime`, tools/runtime.py); the psrr bench at reltol 3e-4 | docs/runtime.md (RT1, RT2, S9's CI time): 44.4 minutes of CPU at tt for the chosen setting, against the aim of 12 | setting chosen; the aim is not reached, and CI does not fit a 2-core machine (docs/runtime.md) |
+| E4 | the run-time target needs about 7x, not 3x | the floor-proof setting measured first, then the step cap and trtol at reltol 1e-4 and 3e-4, and the device count (`make runtime`, tools/runtime.py); the psrr bench at reltol 3e-4 | docs/runtime.md (RT1, RT2, F5, S9's CI time): 44.4 minutes of CPU at tt for the chosen setting, against the aim of 12; RT2's 5 ns cap, the fastest at tt, left floors of 81.2-92.4 dB at three corners (F5) and is not kept | setting chosen; the aim is not reached, and CI does not fit a 2-core machine (docs/runtime.md) |
 | E5 | a 45-55 % CLK duty defeats the release sequence | not in this issue: issue 13 (the release here is synchronised to CLK, with EN 3 CLK periods after the carrier's start) | | open (issue 13) |

@@ -134,3 +134,10 @@ At tt, sample 1, that setting cleared the floor by more than reltol 3e-4 with th
 dB), read the same PSRR within 0.11 dB, and took 29.3 minutes of CPU against 44.4 (0.66x; 0.87x of reltol 1e-3
 with the 1 ns cap). It is the fastest floor-proof setting found, but only at tt: it is not adopted until the five
 corners show it (the 5 ns cap misplaced edges at reltol 1e-3 in the first cut, benches/psrr.sp).
+F5 put that setting to the five corners on the circuit as it stands (docs/failures.md): the floors fell to
+81.2-92.4 dB at tt, ss_cold and ss_hot, and each run took about 55 minutes of CPU with ten runs on 8 cores, no
+less than the 1 ns cap under the same load. It is not adopted; the psrr bench stays at reltol 3e-4, 1 ns, trtol 1.
+## CI at the end of this session (run S10)
+`.ci/run` on a clean clone of commit 937abc3 with shared/ beside it and an empty HOME, timed by `/usr/bin/time -v`
+on the 8-core machine with nothing else running, started at 14:54 UTC on 2026-12-23. Its end is recorded below
+when it is known.
