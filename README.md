@@ -56,13 +56,16 @@ psrr bench at reltol 3e-4). Its figures, read from its run folders (docs/design.
   93.81 / 91.75, 101.57 / 98.70 dB. tt sample 1, both ss_cold samples and both ff_hot samples are 11-16 dB
   clear of their floors (measurements); tt sample 2, both ss_hot and both ff_cold samples are 3.8-9.1 dB from
   theirs, so they bound PSRR rather than measure it. ss_cold misses the locked 70 dB: the switch fix of a1_bsw caused it (run V3: 89.43 dB at ss_cold sample 1
-  with the previous a1_core), so that fix is taken back (docs/failures.md); the commit after S9 has not been
-  through `.ci/run`.
+  with the previous a1_core), so that fix is taken back (docs/failures.md). The commits after S9 have not
+  been through a `.ci/run` that finished: S10 (docs/runtime.md) was started on commit 937abc3.
 - Gain 12.124-12.205 dB, efficiency 83.4-87.9 % at the five corners; idle 9.91 mW at tt; bridge gate drive
   4.53-5.53 V (limit 5.6); the switches' 1.8 V devices 1.742-1.944 V at 0.5 W (limit 1.95).
 - No whole-circuit run needed ngspice's transient fallback.
 - S9 failed: psrr_20k at ss_cold, chop_regular_psrr and chop_regular_power (the power-up pulse on CHOPLV,
   fixed since in measure.py), and the pending row stress_lv_power under which nothing failed.
+- Since S9: the probe goal's miss was the psrr deck's six-digit echo (fixed; runs F5 and M2 agree to 1e-6 ohm);
+  the 5 ns step cap at reltol 3e-4 left floors of 81.2-92.4 dB (run F5) and is not kept; a third switch for
+  stress_lv failed on its block bench (runs B1, B2). docs/failures.md has each.
 
 The table below is the second cut's and issue 7's (runs S3 and S7), not yet redone from S9.
 

@@ -139,5 +139,11 @@ F5 put that setting to the five corners on the circuit as it stands (docs/failur
 less than the 1 ns cap under the same load. It is not adopted; the psrr bench stays at reltol 3e-4, 1 ns, trtol 1.
 ## CI at the end of this session (run S10)
 `.ci/run` on a clean clone of commit 937abc3 with shared/ beside it and an empty HOME, timed by `/usr/bin/time -v`
-on the 8-core machine with nothing else running, started at 14:54 UTC on 2026-12-23. Its end is recorded below
-when it is known.
+on the 8-core machine with nothing else running, started at 14:54 UTC on 2026-12-23. It could not end within the
+session: its first eight psrr runs (tt, ss_cold, ss_hot, ff_cold, side by side from 14:58) had each taken 73
+minutes of CPU at 16:11 and none had finished, against RT1's 44.4 minutes for the same setting at tt on the
+circuit before the synchronised release (RT1's runs shared the machine too). So a psrr run of the circuit as it
+stands takes more than 73 minutes of CPU, the ten take more than 730, and CI's whole run more than S9's 748
+minutes: **past 120 minutes on 8 cores as well as on 2.** No figure of S10 is quoted. What is left to cut is a
+circuit or record change (fewer devices in the drivers and replicas, a shorter psrr record), not a solver
+setting: the 5 ns cap (F5) cost the floor and saved no CPU.
