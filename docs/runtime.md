@@ -144,6 +144,10 @@ session: its first eight psrr runs (tt, ss_cold, ss_hot, ff_cold, side by side f
 minutes of CPU at 16:11 and none had finished, against RT1's 44.4 minutes for the same setting at tt on the
 circuit before the synchronised release (RT1's runs shared the machine too). So a psrr run of the circuit as it
 stands takes more than 73 minutes of CPU, the ten take more than 730, and CI's whole run more than S9's 748
-minutes: **past 120 minutes on 8 cores as well as on 2.** No figure of S10 is quoted. What is left to cut is a
+minutes: **past 120 minutes on 8 cores as well as on 2.** Those eight runs then ended (read at 17:14 from their
+post.log): PSRR 89.73 / 93.45 dB at tt, 89.43 / 81.91 at ss_cold, 97.46 / 79.91 at ss_hot, 86.12 / 91.76 at
+ff_cold (samples 1 / 2) on floors of 95.94 / 98.54, 90.55 / 85.97, 85.99 / 84.77, 95.37 / 95.13 dB: all within
+10 dB of their floor but ss_hot sample 1 (11.5 dB over it), so bounds; the floor under 89 dB at ss_cold sample 2
+and both ss_hot samples (psrr_floor stays listed); chop_irregular 0 in all. The rest of S10 did not end in the session. What is left to cut is a
 circuit or record change (fewer devices in the drivers and replicas, a shorter psrr record), not a solver
 setting: the 5 ns cap (F5) cost the floor and saved no CPU.
