@@ -57,7 +57,11 @@ psrr bench at reltol 3e-4). Its figures, read from its run folders (docs/design.
   clear of their floors (measurements); tt sample 2, both ss_hot and both ff_cold samples are 3.8-9.1 dB from
   theirs, so they bound PSRR rather than measure it. ss_cold misses the locked 70 dB: the switch fix of a1_bsw caused it (run V3: 89.43 dB at ss_cold sample 1
   with the previous a1_core), so that fix is taken back (docs/failures.md). The commits after S9 have not
-  been through a `.ci/run` that finished: S10 (docs/runtime.md) was started on commit 937abc3.
+  been through a `.ci/run` that finished. S10 (docs/runtime.md), `.ci/run` on a clean clone of commit 937abc3,
+  ended its psrr runs at tt, ss_cold, ss_hot and ff_cold: PSRR 89.73 / 93.45, 89.43 / 81.91, 97.46 / 79.91,
+  86.12 / 91.76 dB (samples 1 / 2, all above the locked 70) on floors of 95.94 / 98.54, 90.55 / 85.97,
+  85.99 / 84.77, 95.37 / 95.13 dB: all but ss_hot sample 1 within 10 dB of their floor, so they bound PSRR
+  rather than measure it.
 - Gain 12.124-12.205 dB, efficiency 83.4-87.9 % at the five corners; idle 9.91 mW at tt; bridge gate drive
   4.53-5.53 V (limit 5.6); the switches' 1.8 V devices 1.742-1.944 V at 0.5 W (limit 1.95).
 - No whole-circuit run needed ngspice's transient fallback.

@@ -469,7 +469,8 @@ A2 CMFB failure below is not shown either.
   circuit before the carrier's synchronised release: floor 102.6 dB in 29.3 minutes of CPU. On the circuit as it
   stands (`signoff sim signoff/jurlo.toml psrr`, the deck of commit 1aaa8c8, eight runs side by side with others on
   8 cores) the floors read 92.4 / 82.8 dB at tt, 82.1 / 82.6 at ss_cold and 84.5 / 81.2 at ss_hot (samples 1 / 2),
-  and PSRR 87.4 / 81.4, 86.3 / 81.6 and 93.4 / 79.0 dB: all but two within 5 dB of their floor, bounds. Each run
-  took about 55 minutes of CPU, no less than the 1 ns cap on that loaded machine. The ff runs were stopped. Cause
-  not analysed; the bench is back at the 1 ns cap. Lesson: a step setting chosen at one corner on one circuit
+  and PSRR 87.4 / 81.4, 86.3 / 81.6 and 93.4 / 79.0 dB: all within 10 dB of their floor, bounds. Each run took
+  97-105 minutes of wall time with 10-12 processes on the 8 cores (its CPU was not read; shared evenly, about 70-76
+  minutes), against 95-110 minutes with 8 processes for the 1 ns cap in S10: perhaps a third less CPU, at the
+  floor's cost. The ff runs were stopped. Cause not analysed; the bench is back at the 1 ns cap. Lesson: a step setting chosen at one corner on one circuit
   does not carry to the others.

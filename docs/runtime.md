@@ -135,15 +135,17 @@ dB), read the same PSRR within 0.11 dB, and took 29.3 minutes of CPU against 44.
 with the 1 ns cap). It is the fastest floor-proof setting found, but only at tt: it is not adopted until the five
 corners show it (the 5 ns cap misplaced edges at reltol 1e-3 in the first cut, benches/psrr.sp).
 F5 put that setting to the five corners on the circuit as it stands (docs/failures.md): the floors fell to
-81.2-92.4 dB at tt, ss_cold and ss_hot, and each run took about 55 minutes of CPU with ten runs on 8 cores, no
-less than the 1 ns cap under the same load. It is not adopted; the psrr bench stays at reltol 3e-4, 1 ns, trtol 1.
+81.2-92.4 dB at tt, ss_cold and ss_hot. Its runs took 97-105 minutes of wall time with 10-12 processes on 8 cores
+(CPU not read; about 70-76 minutes if shared evenly), so it may save about a third against S10's 1 ns runs below,
+but not at a floor that measures PSRR. It is not adopted; the psrr bench stays at reltol 3e-4, 1 ns, trtol 1.
 ## CI at the end of this session (run S10)
 `.ci/run` on a clean clone of commit 937abc3 with shared/ beside it and an empty HOME, timed by `/usr/bin/time -v`
 on the 8-core machine with nothing else running, started at 14:54 UTC on 2026-12-23. It could not end within the
-session: its first eight psrr runs (tt, ss_cold, ss_hot, ff_cold, side by side from 14:58) had each taken 73
-minutes of CPU at 16:11 and none had finished, against RT1's 44.4 minutes for the same setting at tt on the
+session: its first eight psrr runs (tt, ss_cold, ss_hot, ff_cold, side by side from 14:58, one process a core)
+had each taken 73 minutes of CPU at 16:11 and ended at 16:33-16:48, 95-110 minutes of wall time with their CPU
+close to it, against RT1's 44.4 minutes for the same setting at tt on the
 circuit before the synchronised release (RT1's runs shared the machine too). So a psrr run of the circuit as it
-stands takes more than 73 minutes of CPU, the ten take more than 730, and CI's whole run more than S9's 748
+stands takes 95-110 minutes of CPU, the ten about 1000, and CI's whole run more than S9's 748
 minutes: **past 120 minutes on 8 cores as well as on 2.** Those eight runs then ended (read at 17:14 from their
 post.log): PSRR 89.73 / 93.45 dB at tt, 89.43 / 81.91 at ss_cold, 97.46 / 79.91 at ss_hot, 86.12 / 91.76 at
 ff_cold (samples 1 / 2) on floors of 95.94 / 98.54, 90.55 / 85.97, 85.99 / 84.77, 95.37 / 95.13 dB: all within
