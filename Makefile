@@ -118,13 +118,15 @@ effcurve: setup all
 	$(PYTHON) tools/plots.py effcurve build/effcurve/spec/values.csv docs/plots
 
 # Review E4's run-time table: the psrr deck at tt, sample 1, under the step settings of RT_SETTINGS
-# (NAME:RELTOL:MAXSTEP:TRTOL), each one ngspice process, 5 side by side; then the device count of each cell.
+# (NAME:RELTOL:MAXSTEP:TRTOL[:BYPASS], bypass off where not given), each one ngspice process, side by side;
+# then the device count of each cell.
 # The sign-off's own psrr runs at tt come first: they make the run folder the settings start from.
-RT_SETTINGS := base:1e-3:1n:1 r3e-4:3e-4:1n:1 r1e-4:1e-4:1n:1 r1e-4_h5:1e-4:5n:1 r1e-4_h5_t7:1e-4:5n:7
+RT_SETTINGS := base:1e-3:1n:1 r3e-4:3e-4:1n:1 r1e-4:1e-4:1n:1 r1e-4_h5:1e-4:5n:1 r1e-4_h5_t7:1e-4:5n:7 \
+  r3e-4_byp:3e-4:1n:1:1 base_byp:1e-3:1n:1:1
 runtime: setup all
 	$(SIGNOFF) sim signoff/jurlo.toml psrr --corner tt --out build/runtime/signoff
 	$(PYTHON) tools/runtime.py run --template build/runtime/signoff/spec/psrr/tt_sample_1 \
-	  --spice build/runtime/signoff/spice --out build/runtime/settings -j 5 $(addprefix --setting ,$(RT_SETTINGS))
+	  --spice build/runtime/signoff/spice --out build/runtime/settings -j 7 $(addprefix --setting ,$(RT_SETTINGS))
 	$(PYTHON) tools/runtime.py devices build/runtime/signoff/spec/psrr/tt_sample_1/cells.spice \
 	  build/runtime/signoff/spec/psrr/tt_sample_1/run.sp
 

@@ -8,7 +8,7 @@ record's floor (tools/measure.py psrr). `devices` counts the kit devices of each
 
     runtime.py run --template build/signoff/NAME/spec/psrr/tt_sample_1 --spice build/signoff/NAME/spice \
         --out build/runtime -j 6 \
-        --setting base:1e-3:1n:1 --setting r1e-4:1e-4:1n:1 ...
+        --setting base:1e-3:1n:1 --setting r1e-4:1e-4:1n:1 --setting r3e-4_byp:3e-4:1n:1:1 ...
     runtime.py devices RUN/cells.spice RUN/run.sp
 """
 import argparse
@@ -26,21 +26,22 @@ MEASURE = ["--start", "25e-6", "--stop", "75e-6", "--tone", "20e3", "--chop", "1
 TRAN = re.compile(r"^tran\s+\S+\s+\S+\s+\S+\s+\S+\s*$", re.M)
 TRTOL = re.compile(r"^\.option trtol=\S+\s*$", re.M)
 RELTOL = re.compile(r"^\.option reltol=\S+\s*\n", re.M)
+BYPASS = re.compile(r"^\.option bypass=\S+\s*\n", re.M)
 
 
 class RuntimeError_(Exception):
     pass
 
 
-def variant(text, reltol, tmax, trtol, stop):
+def variant(text, reltol, tmax, trtol, bypass, stop):
     if len(TRAN.findall(text)) != 1 or len(TRTOL.findall(text)) != 1:
         raise RuntimeError_("run.sp must hold one 'tran' line and one '.option trtol=' line")
-    text = RELTOL.sub("", text)
-    text = TRTOL.sub(".option trtol=%s\n.option reltol=%s" % (trtol, reltol), text)
+    text = BYPASS.sub("", RELTOL.sub("", text))
+    text = TRTOL.sub(".option trtol=%s\n.option reltol=%s\n.option bypass=%s" % (trtol, reltol, bypass), text)
     return TRAN.sub("tran 1n %s 0 %s\nrusage all" % (stop, tmax), text)
 
 
-def run_one(template, init, out, name, reltol, tmax, trtol, stop):
+def run_one(template, init, out, name, reltol, tmax, trtol, bypass, stop):
     d = os.path.join(out, name)
     if os.path.exists(d):
         shutil.rmtree(d)
@@ -49,7 +50,7 @@ def run_one(template, init, out, name, reltol, tmax, trtol, stop):
     with open(sp) as f:
         text = f.read()
     with open(sp, "w") as f:
-        f.write(variant(text, reltol, tmax, trtol, stop))
+        f.write(variant(text, reltol, tmax, trtol, bypass, stop))
     t0 = time.time()
     with open(os.path.join(d, "run.log"), "w") as log:
         proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT,
@@ -57,7 +58,8 @@ def run_one(template, init, out, name, reltol, tmax, trtol, stop):
         _, status, ru = os.wait4(proc.pid, 0)
     wall = time.time() - t0
     cpu = ru.ru_utime + ru.ru_stime
-    row = {"name": name, "reltol": reltol, "tmax": tmax, "trtol": trtol, "cpu_s": cpu, "wall_s": wall,
+    row = {"name": name, "reltol": reltol, "tmax": tmax, "trtol": trtol, "bypass": bypass, "cpu_s": cpu,
+           "wall_s": wall,
            "status": os.waitstatus_to_exitcode(status)}
     with open(os.path.join(d, "run.log")) as f:
         log = f.read()
@@ -89,16 +91,16 @@ def run_one(template, init, out, name, reltol, tmax, trtol, stop):
 
 
 def table(rows, base):
-    lines = ["| setting | reltol | max step | trtol | CPU (min) | vs base | timepoints | rejected | op | psrr_db"
-             " | floor_db |", "|" + "---|" * 11]
+    lines = ["| setting | reltol | max step | trtol | bypass | CPU (min) | vs base | timepoints | rejected | op"
+             " | psrr_db | floor_db |", "|" + "---|" * 12]
     ref = next((r["cpu_s"] for r in rows if r["name"] == base), None)
     for r in rows:
         if "error" in r:
-            lines.append("| %s | %s | %s | %s | %.1f | | | | %s | %s | |" % (
-                r["name"], r["reltol"], r["tmax"], r["trtol"], r["cpu_s"] / 60, r["op"], r["error"]))
+            lines.append("| %s | %s | %s | %s | %s | %.1f | | | | %s | %s | |" % (
+                r["name"], r["reltol"], r["tmax"], r["trtol"], r["bypass"], r["cpu_s"] / 60, r["op"], r["error"]))
             continue
-        lines.append("| %s | %s | %s | %s | %.1f | %s | %s | %s | %s | %.2f | %.2f |" % (
-            r["name"], r["reltol"], r["tmax"], r["trtol"], r["cpu_s"] / 60,
+        lines.append("| %s | %s | %s | %s | %s | %.1f | %s | %s | %s | %s | %.2f | %.2f |" % (
+            r["name"], r["reltol"], r["tmax"], r["trtol"], r["bypass"], r["cpu_s"] / 60,
             "%.2fx" % (r["cpu_s"] / ref) if ref else "", r["timepoints"], r["rejected"], r["op"],
             r["psrr_db"], r["floor_db"]))
     return "\n".join(lines)
@@ -144,7 +146,7 @@ def main():
     r.add_argument("--out", required=True)
     r.add_argument("--stop", default="75u")
     r.add_argument("-j", type=int, default=1)
-    r.add_argument("--setting", action="append", required=True, help="NAME:RELTOL:TMAX:TRTOL")
+    r.add_argument("--setting", action="append", required=True, help="NAME:RELTOL:TMAX:TRTOL[:BYPASS]")
     d = sub.add_parser("devices")
     d.add_argument("netlists", nargs="+", help="a run's cells.spice and run.sp")
     a = ap.parse_args()
@@ -162,9 +164,9 @@ def main():
     settings = []
     for s in a.setting:
         p = s.split(":")
-        if len(p) != 4:
-            sys.exit("runtime.py: a setting is NAME:RELTOL:TMAX:TRTOL, not " + s)
-        settings.append(p)
+        if len(p) not in (4, 5) or (len(p) == 5 and p[4] not in ("0", "1")):
+            sys.exit("runtime.py: a setting is NAME:RELTOL:TMAX:TRTOL[:BYPASS], BYPASS 0 or 1, not " + s)
+        settings.append(p + ["0"] * (5 - len(p)))
     os.makedirs(a.out, exist_ok=True)
     with cf.ThreadPoolExecutor(a.j) as ex:
         rows = list(ex.map(lambda p: run_one(a.template, os.path.abspath(a.spice), a.out, *p, a.stop), settings))
