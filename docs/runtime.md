@@ -153,3 +153,38 @@ ff_cold (samples 1 / 2) on floors of 95.94 / 98.54, 90.55 / 85.97, 85.99 / 84.77
 and both ss_hot samples (psrr_floor stays listed); chop_irregular 0 in all. The rest of S10 did not end in the session. What is left to cut is a
 circuit or record change (fewer devices in the drivers and replicas, a shorter psrr record), not a solver
 setting: the 5 ns cap (F5) cost the floor and saved no CPU.
+
+## Hosts differ by 2.5x (stop 15's CI timeout), and ngspice's bypass
+
+CI on commit 6918fe7 (S10's content) did not end within its 7200 s. Its sign-off of A1, the one part of that
+CI log with times, took 187 s for the spec check and 33 s for DRC; `signoff run signoff/a1.toml` on this
+session's 8-core machine took 55 s and 12 s, and 150 s and 12 s held to two cores by `taskset -c 0,1`. DRC runs
+on one core, so CI's machine was about 2.75x slower a core, not short of cores (two slower cores would have taken
+over 400 s for the spec check).
+
+Machines of this workplace differ that much. The same deck, the psrr run folder of tt sample 1 at commit 6918fe7
+cut to 30 us (`tools/runtime.py run ... --stop 30u`, reltol 3e-4, 1 ns cap, trtol 1, ngspice's own CPU by
+os.wait4), took 31.4 minutes of CPU on one 8-core machine (L2 512 KiB a core, L3 8 MiB; four such runs side by
+side, run T1) and 12.6 minutes on another (L2 1 MiB a core, L3 32 MiB; five side by side, run H1), both for
+106773 timepoints: the count is the same to the last point, so the difference is the machine's, 17.6 against 7.1
+ms a timepoint. S10's psrr runs (95-110 minutes of CPU each, above) ran on the slower kind; on the faster kind the
+same run takes 38.5 minutes (run BY1 below). CI's machine at stop 15 was of the slower kind, or slower.
+
+`.option bypass=1` (ngspice skips a device's evaluation when its terminal voltages have not moved beyond the
+tolerances since the last iteration; off by default in ngspice 45) on the same 30 us deck (H1's machine, side by
+side): 9.5 minutes of CPU against 12.6 (0.76x), 106930 timepoints, device load 371 s against 537 s. Method gear at
+reltol 1e-3 took 11.5 minutes for 100412 timepoints: not cheaper.
+
+Run BY1 (the faster machine, 2026-12-23, six processes side by side; `signoff sim signoff/jurlo.toml psrr
+--corner tt` and `... power --corner tt` at commit 6918fe7, and the same on a copy with `.option bypass=1`):
+
+| bench, tt | bypass | CPU (min) | timepoints | figures |
+|---|---|---|---|---|
+| psrr, samples 1 / 2 | 0 | ~38.5 each | | PSRR 89.727 / 93.452 dB on floors 95.943 / 98.544 dB (S10's to the digit) |
+| psrr, samples 1 / 2 | 1 | ~31 each (0.80x) | 312817 / 314065 | PSRR 86.514 / 85.568 dB on floors 91.468 / 88.137 dB; chop_irregular 0 |
+| power | 0 | ~29 | | gain 12.1666 dB, efficiency 85.882 %, 0.50362 W, stress_lv 2.1715 V, bridge Vgs 5.02754 V |
+| power | 1 | 24.5 (0.84x) | 235037 | gain 12.1669 dB, efficiency 85.879 %, 0.50366 W, stress_lv 2.17149 V, bridge Vgs 5.02763 V |
+
+On power, bypass moves no figure beyond its fourth digit. On psrr it lowers the floor by 4.5 and 10.4 dB at tt, and
+the PSRR read moves by 3.2 and 7.9 dB, but both runs' PSRR lies within 10 dB of its floor either way: bounds, not
+measurements, with and without it.
