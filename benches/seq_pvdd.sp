@@ -25,6 +25,9 @@ Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 .option trtol=1
 * KLU: the same figures to 5 digits in ~18 % less CPU on the whole circuit (idle bench at tt, tool notes); CI time
 .option klu
+* bypass: a device is not evaluated again while its terminals stand still; 0.42-0.84x the CPU at tt,
+* figures within 0.5 % (docs/runtime.md, runs BY1 and BY2)
+.option bypass=1
 .control
 save v(outp) v(outn) i(vpvdd) v(pvdd_src)
 tran 1n 6.5u 0 1n
