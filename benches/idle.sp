@@ -14,7 +14,7 @@ Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 .option trtol=1
 * KLU: the same figures to 5 digits in ~18 % less CPU on the whole circuit (idle bench at tt, tool notes); CI time
 .option klu
-* bypass: a device is not evaluated again while its terminals stand still; 0.42-0.84x the CPU at tt,
+* bypass: a device is not evaluated again while its terminals stand still; 0.42-0.93x the CPU at tt,
 * figures within 0.5 % (docs/runtime.md, runs BY1 and BY2)
 .option bypass=1
 * a1_core's inner nodes are named as in its extracted netlist, which signoff simulates (the drawn a1_core: an

@@ -479,7 +479,7 @@ A2 CMFB failure below is not shown either.
   minutes of CPU on the faster of this workplace's 8-core machines, and CI ran it on a machine about 2.75x slower
   a core (the A1 sign-off's DRC took 33 s there against 12 s here; runs T1 and H1 give 2.5x for the same deck,
   docs/runtime.md). On such a machine the content needs about 240 minutes on 8 cores. Fix, in part: ngspice's
-  bypass in the power, idle and sequencing benches (0.42-0.84x their CPU, figures within 0.5 %; runs BY1, BY2);
+  bypass in the power, idle and sequencing benches (0.42-0.93x their CPU, figures within 0.5 %; runs BY1, BY2);
   not in the psrr bench, where it lowered the floor to 75.8 dB. That is not enough for the slower machine, nor
   for 2 cores: what is left is a circuit change (fewer devices in the drivers and replicas) or a cheaper psrr
   record (docs/runtime.md).
