@@ -200,11 +200,11 @@ seq_avdd, seq_rst and seq_pvdd on both, one after the other (six to eight proces
 | psrr (4 runs) | ss_cold, ss_hot | (S10, other machine) / 23.2 min each | PSRR 89.43 / 81.91, 97.46 / 79.91 dB on floors 90.55 / 85.97, 85.99 / 84.77 (S10) against 81.47 / 98.88, 80.87 / 78.84 dB on floors 84.53 / 77.86, 75.76 / 87.01 dB (ss_cold, ss_hot; samples 1 / 2) |
 | idle | tt | 12.1 / 9.8 min (0.81x) | 9.9053 / 9.9016 mW; stress_lv_idle 2.0713 / 2.0705 V; bridge Vgs 5.0275 / 5.0273 V |
 | seq_avdd | tt | 11.3 / 4.8 min (0.42x) | out_avg 75.310 / 74.958 mV; PVDD's peak 583.2 / 585.0 mA |
-| seq_rst (4 phases) | tt | see below / 14.4 min | out_avg 49.22-49.51 mV; chin_boot_first 1.0000-1.0001 |
-| seq_pvdd | tt | see below / 0.5 min | out_avg 0.0003 mV; PVDD's peak 2.4596 mA |
+| seq_rst (4 phases) | tt | 17.0 / 14.5 min (0.85x) | out_avg 49.40-49.56 / 49.22-49.51 mV; chin_boot_first 1.0000 / 1.0000-1.0001 |
+| seq_pvdd | tt | 32.0 / 29.8 s (0.93x) | out_avg 0.0003 mV; PVDD's peak 2.4596 mA, both |
 
 With bypass the psrr floors at ss_cold and ss_hot fell to 75.8-87.0 dB (S10: 84.8-90.6), and ss_cold sample 2's
 20 kHz bin sank 21 dB under its floor: the setting trades the record's floor, the thing review D9 asks for, for
 CPU. So the psrr bench keeps reltol 3e-4 with the 1 ns cap and no bypass (psrr_floor's attempt 6, not kept); the
-power, idle and sequencing benches take `.option bypass=1`, whose figures move by at most 0.5 % (seq_avdd's
-out_avg) and by the fourth digit elsewhere.
+power, idle and sequencing benches take `.option bypass=1` (0.42-0.93x their CPU at tt), whose figures move by at
+most 0.5 % (seq_avdd's out_avg) and by the fourth digit elsewhere.
