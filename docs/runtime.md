@@ -189,7 +189,7 @@ On power, bypass moves no figure beyond its fourth digit. On psrr it lowers the 
 the PSRR read moves by 3.2 and 7.9 dB, but both runs' PSRR lies within 10 dB of its floor either way: bounds, not
 measurements, with and without it.
 
-Run BY2 (the faster machine, 2026-12-24 00:02-00:50 UTC; a clone of commit 4f6e778 with `.option bypass=1` in
+Run BY2 (the faster machine, 2026-12-24 00:02-00:55 UTC; a clone of commit 4f6e778 with `.option bypass=1` in
 psrr, power, idle and the sequencing benches, against main as it was): `signoff sim signoff/jurlo.toml psrr
 --corner ss_cold,ss_hot -j 4` on the clone, and `signoff sim signoff/jurlo.toml BENCH --corner tt -j 1` for idle,
 seq_avdd, seq_rst and seq_pvdd on both, one after the other (six to eight processes on the 8 cores). CPU from
