@@ -208,3 +208,26 @@ With bypass the psrr floors at ss_cold and ss_hot fell to 75.8-87.0 dB (S10: 84.
 CPU. So the psrr bench keeps reltol 3e-4 with the 1 ns cap and no bypass (psrr_floor's attempt 6, not kept); the
 power, idle and sequencing benches take `.option bypass=1` (0.42-0.93x their CPU at tt), whose figures move by at
 most 0.5 % (seq_avdd's out_avg) and by the fourth digit elsewhere.
+
+## CI at the end of issue 12 (run S11)
+
+`.ci/run` on a clean clone of commit cf92d6b (the psrr bench as in S10, the power, idle and sequencing benches
+with bypass) with shared/ beside it and an empty HOME, timed by `/usr/bin/time -v` on the faster 8-core machine
+(H1's), 2026-12-24 00:46-02:07 UTC, nothing else running but BY2's last sequencing run in its first nine minutes:
+**1 h 21 min 5 s of wall time**, exit 0 (SIGNOFF PASS for a1, SIGNOFF OPEN for jurlo with every failure on
+signoff/pending), `make test` 4858 s of it (the jurlo spec check 3992 s, its faults 769 s), 33967 s of user and
+386 s of system CPU: **573 minutes of CPU**. The ten psrr runs took 36 minutes of wall time each, eight side by
+side and then two beside the power runs, so they are about two thirds of the CPU. Every PSRR, floor and
+chop figure repeats S10's to the digit where both ran; no run needed the transient fallback.
+
+What that means for CI's machine:
+- On 8 cores of the faster kind CI takes about 81 minutes, inside 120.
+- On 8 cores of the slower kind (2.5-2.75x a core, runs T1 and H1 and stop 15's A1 times) the same CPU is
+  1430-1580 minutes there, about 180-200 minutes of wall time: **CI does not fit the slower machine**.
+- On 2 cores it needs at least 287 minutes on the faster kind and over 700 on the slower: **CI does not fit a
+  2-core machine**.
+
+The options left, none of them a solver setting that keeps the psrr floor (RT1, RT2, F5, BY1, BY2): fewer devices
+in the drivers and replicas (hbridge 228, fb_chopper 375 of the 1113 kit devices); a bridge and driver that switch
+in fewer steps (the average step of 0.2-0.3 ns is set by the edges of the gate chains); a psrr record that needs
+less than 75 us. No row of the lock leaves CI.
