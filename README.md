@@ -48,83 +48,46 @@ Pins: `jurlo INP INN CLK RST_N DIV20 OUTP OUTN AVDD AGND PVDD PGND`. DIV20 (divi
 
 ## Results
 
-**Issue 12 (power-up start, the fourth cut's cells, the synchronised release, the switch fix; run S9).** S9 is
-`.ci/run` on a clean clone of commit b9f5656 (2026-12-23, 8 cores, every whole-circuit bench from power-up, the
-psrr bench at reltol 3e-4). Its figures, read from its run folders (docs/design.md has the runs before it):
-- PSRR at 20 kHz: tt 86.06 / 86.10, ss_cold **67.19 / 66.37**, ss_hot 93.57 / 82.88, ff_cold 86.66 / 84.81,
-  ff_hot 85.74 / 85.42 dB (samples 1 / 2), on floors of 101.99 / 91.17, 81.43 / 77.68, 97.40 / 91.96,
-  93.81 / 91.75, 101.57 / 98.70 dB. tt sample 1, both ss_cold samples and both ff_hot samples are 11-16 dB
-  clear of their floors (measurements); tt sample 2, both ss_hot and both ff_cold samples are 3.8-9.1 dB from
-  theirs, so they bound PSRR rather than measure it. ss_cold misses the locked 70 dB: the switch fix of a1_bsw caused it (run V3: 89.43 dB at ss_cold sample 1
-  with the previous a1_core), so that fix is taken back (docs/failures.md). The commits after S9 have not
-  been through a `.ci/run` that finished. S10 (docs/runtime.md), `.ci/run` on a clean clone of commit 937abc3,
-  ended its psrr runs at tt, ss_cold, ss_hot and ff_cold: PSRR 89.73 / 93.45, 89.43 / 81.91, 97.46 / 79.91,
-  86.12 / 91.76 dB (samples 1 / 2, all above the locked 70) on floors of 95.94 / 98.54, 90.55 / 85.97,
-  85.99 / 84.77, 95.37 / 95.13 dB: all but ss_hot sample 1 within 10 dB of their floor, so they bound PSRR
-  rather than measure it.
-- Gain 12.124-12.205 dB, efficiency 83.4-87.9 % at the five corners; idle 9.91 mW at tt; bridge gate drive
-  4.53-5.53 V (limit 5.6); the switches' 1.8 V devices 1.742-1.944 V at 0.5 W (limit 1.95).
-- No whole-circuit run needed ngspice's transient fallback.
-- S9 failed: psrr_20k at ss_cold, chop_regular_psrr and chop_regular_power (the power-up pulse on CHOPLV,
-  fixed since in measure.py), and the pending row stress_lv_power under which nothing failed.
-- Since S9: the probe goal's miss was the psrr deck's six-digit echo (fixed; runs F5 and M2 agree to 1e-6 ohm);
-  the 5 ns step cap at reltol 3e-4 left floors of 81.2-92.4 dB (run F5) and is not kept; a third switch for
-  stress_lv failed on its block bench (runs B1, B2). docs/failures.md has each.
+**Run S11** (the figures below): `.ci/run` on a clean clone of commit cf92d6b with shared/ beside it and an empty
+HOME, 8 cores, 2026-12-24: exit 0, SIGNOFF PASS for a1, SIGNOFF OPEN for jurlo (every failure is on
+signoff/pending), 81 minutes of wall time and 573 minutes of CPU (docs/runtime.md). Five corners (tt; ss_cold: ss,
+1.7 V, 4.5 V, -40 C, res and cap high; ss_hot: the same at 85 C; ff_cold: ff, 1.9 V, 5.5 V, -40 C, low; ff_hot:
+the same at 85 C), two fixed-seed mismatch samples a corner where a row has them, A1 extracted in every
+whole-circuit bench, every whole-circuit bench from power-up; no run needed ngspice's transient fallback.
+docs/datasheet.md has every row of S11 (generated from it). **A1**: `signoff run signoff/a1.toml` in the same run:
+SIGNOFF PASS.
 
-The table below is the second cut's and issue 7's (runs S3 and S7), not yet redone from S9.
+PSRR: of the ten transistor figures, the two at ff_hot measure (their 20 kHz bin 20.5 and 11.7 dB above the floor
+bins); the other eight bound the PSRR rather than measure it (seven within 10 dB of their floor, ss_hot sample 1's
+bin 11.5 dB under it): the floor is the solver's (review D9), and the setting that clears it everywhere does not
+fit CI (psrr_floor, signoff/pending). CI's time: 81 minutes on the faster of this workplace's 8-core machines; it
+does not fit the slower ones (2.5-2.75x a core) nor a 2-core machine (docs/runtime.md).
 
-Every figure below comes from one run, named in the last column:
+The specification's rows (signoff/jurlo.limits.toml), run S11:
 
-- **S3**: the second cut, 2026-12-22, A1 extracted in every whole-circuit bench, five corners (tt; ss_cold: ss,
-  1.7 V, 4.5 V, -40 C, res and cap high; ss_hot: the same at 85 C; ff_cold: ff, 1.9 V, 5.5 V, -40 C, low; ff_hot:
-  the same at 85 C), two fixed-seed mismatch samples a corner where a row has them. The psrr runs at tt, ss_cold,
-  ss_hot and ff_cold come from `.ci/run` on a clean clone of commit 459c74d (stopped after them for time,
-  docs/runtime.md); psrr at ff_hot, power, idle, the sequencing benches and every short bench from
-  `signoff sim signoff/jurlo.toml BENCH` at commit 3450427 (the same circuits; `.option klu` in the whole-circuit
-  decks). **A1**: `signoff run signoff/a1.toml` at commit a57ab5e: SIGNOFF PASS.
-- **S2**: the first cut's `signoff run` (commit c49ca7e, four corners, A1 schematic), for the plots below.
-- **M1**: `signoff sim signoff/jurlo.toml model --corner tt` at commit facea30, 2026-12-23: the model with its
-  parameters from the block decks at tt, nominal (with mismatch drawn at seeds 1 and 2 by the bench) and at the
-  samples 1 and 2. **L1**: `signoff sim signoff/jurlo.toml logic` and `... flow` at commit facea30.
-  **E1**: `make effcurve` at commit 4ce02ae with benches/power.sp's input level as a parameter (four transistor
-  runs at tt). **C1**: the curves of the model at tt (`make curves`, draw 1 of M1's nominal run).
-  **S7**: `.ci/run` on a clean clone of commit 245be9f (2026-12-23), all five corners: every row's figure is in
-  docs/datasheet.md (generated from it). Its transistor figures repeat S3's (PSRR 78.5-110.8 dB, all but ff_cold
-  sample 2 within 10 dB of their floor, so bounds; gain, efficiency and idle to the digits shown above; the power
-  run and both psrr runs at ff_cold reached their operating point only by ngspice's transient fallback); its
-  model figures: THD+N -79.9 to
-  -89.9 dB, PSRR at 217 Hz 87.2 (ff_cold, on its floor) to 113.9 dB, the model's gain at 1 kHz 12.107 to 12.120 dB.
-
-Every PSRR figure but two (ss_cold and ss_hot sample 2, 11 and 13 dB above their floors) sits within 10 dB of its
-record's floor (the 40 and 60 kHz bins, printed as floor_db): those bound the PSRR rather than measure it (review
-D9; the floor is the solver's, and its fix does not fit CI yet: docs/design.md).
-
-In S3 and S7, at ff_cold, the power run and the psrr runs reached their operating point only by ngspice's
-transient fallback (review D10): those figures are of a circuit without a defined DC state. Since issue 12 every
-whole-circuit bench starts from power-up (S9: no fallback).
-
-The specification's rows (signoff/jurlo.limits.toml):
-
-| row | limit | figure | worst where | run | status |
-|---|---|---|---|---|---|
-| PSRR at 20 kHz, 200 mVpp on PVDD | >= 70 dB | tt 79.8 / 79.8, ss_cold 75.3 / 94.6, ss_hot 85.4 / 101.2, ff_cold 82.9 / 88.9, ff_hot 83.0 / 86.8 dB (samples 1 / 2); floors 85.6 / 74.9, 75.4 / 83.3, 80.1 / 88.0, 91.0 / 92.9, 86.3 / 90.1 dB | 75.3 dB, ss_cold sample 1 | S3 | met (bounds: see above) |
-| PSRR at 20 kHz, stretch | >= 79 dB | as above | ss_cold sample 1 (75.3) | S3 | missed (stretch), on its floor |
-| gain at 20 kHz | 12.0 +- 0.5 dB | tt 12.168, ss_cold 12.185, ss_hot 12.207, ff_cold 12.125, ff_hot 12.145 dB | 12.207 dB, ss_hot | S3 | met |
-| efficiency at 0.5 W, both supplies | >= 75 % | tt 86.9, ss_cold 87.6, ss_hot 84.6, ff_cold 88.8, ff_hot 86.2 % (pout 0.499 to 0.508 W) | 84.6 %, ss_hot | S3 | met |
-| skew, feedback against virtual-ground chopper | <= 2 ns | 0.234 to 0.366 ns (with mismatch 0.213 to 0.381) | ss_cold (ss_hot) | S3 | met |
-| idle power, both supplies | <= 26 mW | 8.82 mW | tt | S3 | met |
-| phase margin, A1's common-mode loop (both SC phases, load on the return side) | >= 45 deg | 86.2 to 90.0 deg | ff_cold | S3 | met |
-| phase margin, A2 in place | >= 45 deg | 89.5 to 102.3 deg | ff_hot | S3 | met |
-| phase margin, PWM loop (stand-in) | >= 45 deg | 63.1 to 70.7 deg (unity gain 349.7 to 418.7 kHz) | ff_hot | S3 | met |
-| bias start-up after 1 us and 1 ms ramps | <= 5 % | 0.045 to 0.111 % | tt | S3 | met |
-| THD+N at 1 kHz and 0.5 W, 20 kHz band (model, with its noise estimate) | <= -70 dB | -79.90 dB at ss_hot (-84.75 at tt; worst of two mismatch draws a corner) | ss_hot | S7 | met |
-| the model's closed-loop gain at 1 kHz and 0.5 W (project row gain_1k_model) | 12.0 +- 0.5 dB | 12.107 to 12.120 dB | ss_hot | S7 | met |
-| PSRR at 217 Hz, stretch (model) | >= 100 dB | 93.10 dB at tt (floor 156.8 dB); 87.20 dB at ff_cold sits on its record's floor (87.21 dB), so it bounds: the model's idle records at ff_cold are not periodic (docs/failures.md) | tt, ff_cold | S7 | missed (stretch) |
-| model against transistors, PSRR at 20 kHz, tt, mean of seeds 1 and 2 | within 3 dB | model 94.46 dB (95.85 / 93.06) against the transistors' 80.18 dB (81.86 / 78.51, on their floor: they bound rather than measure), gap 14.27 dB | tt | S7 | unmet, listed |
-| logic: self-checking bench around the model's carrier / Icarus reset test | 0 failures / 0 unknown outputs | 0 of 14544 checks / 0 | | L1 | met |
-| stock OpenROAD flow of chop_clock (sky130hd, slow and fast, 5 % derate) | 0 violations, slack >= 0 | 0; setup +4.315 ns, hold +0.104 ns | | L1 | met |
+| row | limit | figure | worst where | status |
+|---|---|---|---|---|
+| PSRR at 20 kHz, 200 mVpp on PVDD | >= 70 dB | tt 89.73 / 93.45, ss_cold 89.43 / 81.91, ss_hot 97.46 / 79.91, ff_cold 86.12 / 91.76, ff_hot 86.49 / 88.33 dB (samples 1 / 2); floors 95.94 / 98.54, 90.55 / 85.97, 85.99 / 84.77, 95.37 / 95.13, 106.95 / 100.01 dB | 79.91 dB, ss_hot sample 2 | met (eight bounds: see above) |
+| PSRR at 20 kHz, stretch | >= 79 dB | as above | 79.91 dB, ss_hot sample 2 (a bound) | met (stretch) |
+| gain at 20 kHz | 12.0 +- 0.5 dB | tt 12.167, ss_cold 12.184, ss_hot 12.206, ff_cold 12.124, ff_hot 12.144 dB | 12.206 dB, ss_hot | met |
+| efficiency at 0.5 W, both supplies | >= 75 % | tt 85.9, ss_cold 86.6, ss_hot 83.4, ff_cold 87.9, ff_hot 85.3 % | 83.4 %, ss_hot | met |
+| skew, feedback against virtual-ground chopper | <= 2 ns | 0.188 to 0.408 ns (with mismatch 0.176 to 0.422) | ff_hot | met |
+| idle power, both supplies | <= 26 mW | 9.90 mW | tt | met |
+| phase margin, A1's common-mode loop | >= 45 deg | 86.2 to 90.0 deg | ff_cold | met |
+| phase margin, A2 | >= 45 deg | 89.5 to 102.3 deg | ff_hot | met |
+| phase margin, PWM loop (stand-in) | >= 45 deg | 62.4 to 71.6 deg (unity gain 368.0 to 425.1 kHz) | ff_hot | met |
+| bias start-up after 1 us and 1 ms ramps | <= 5 % | 0.045 to 0.111 % | tt | met |
+| THD+N at 1 kHz and 0.5 W, 20 kHz band (model, with its noise estimate) | <= -70 dB | -89.8 to -79.9 dB (worst of two mismatch draws a corner) | ss_hot | met |
+| PSRR at 217 Hz, stretch (model) | >= 100 dB | 94.1 to 102.3 dB | ff_cold | missed (stretch) |
+| model against transistors, PSRR at 20 kHz, tt (goal) | within 3 dB | model 98.18 dB against the transistors' 91.59 dB (89.73 / 93.45, bounds): 6.59 dB | tt | unmet, listed |
+| logic: self-checking bench / Icarus reset test | 0 / 0 | 0 / 0 | | met |
+| stock OpenROAD flow of chop_clock (sky130hd, slow and fast, 5 % derate) | 0 violations, slack >= 0 | 0; setup +0.674 ns, hold +0.111 ns | | met |
 
 ![A1's core as drawn](docs/plots/a1_layout.png)
+
+The plots come from earlier runs: **E1**, `make effcurve` at commit 4ce02ae (four transistor runs at tt);
+**C1**, `make curves` (the model at tt, draw 1 of run M1's nominal parameters, commit facea30); **S2**, the
+first cut's `signoff run` at commit c49ca7e (four corners, A1 schematic).
 
 Efficiency against output power at tt (run E1, transistors) and the model's PSRR against frequency and THD+N
 against output power and frequency at tt (run C1):
@@ -137,28 +100,31 @@ Plots of the first cut (run S2; `make plots` redraws them from the last `signoff
 ![PSRR per corner and seed](docs/plots/psrr_corners.png)
 ![0.5 W at tt](docs/plots/power_tt.png)
 
-The project's rows for the design reviews' findings (docs/review.md has every case; signoff/inc/ has the rows):
+The project's rows for the design reviews' findings (docs/review.md has every case; signoff/inc/ has the rows),
+run S11 (A1's row from its own sign-off in the same run):
 
-| row | limit | figure | run | status |
-|---|---|---|---|---|
-| A1 alone, gain at 20 kHz, extracted (signoff/a1.toml) | 11.3 to 12.1 dB | 11.44 to 11.79 dB | A1 | met |
-| error budget: CH_fb path / CH_in mismatch after chopping, A1's chopped CMRR | <= 3.51 / 1.97 ohm, >= 83.98 dB | 0.78-1.13 / 0.035-0.123 ohm, 102.0-112.8 dB | S3 | met |
-| the psrr record's floor (D9) | >= 89 dB | 74.9 to 92.9 dB | S3 | missed, listed |
-| skew asymmetry of the two chop directions (R7) | <= 0.3 ns | 0.122 to 0.334 ns (with mismatch 0.045 to 0.287) | S3 | missed at ss_hot and ff_hot, listed |
-| device stress: CH_fb gate drive (D1) | <= 5.5 V | 4.12-4.96 V at 0.5 W, 4.16 V idle at tt | S3 | met |
-| device stress: g5v0d10v5 gate drive, all of fb_chopper and the bridge | <= 5.6 V | 4.73-5.24 V; 5.694 at ff_cold and 5.746 at ff_hot (the bridge's own devices); 5.05 V idle at tt | S3 | missed at ff_cold and ff_hot, listed |
-| device stress: 1.8 V devices of the bootstrapped switches | <= 1.95 V | 2.16-2.24 V at 0.5 W, 2.08 V idle at tt | S3 | missed, listed |
-| stability of A2's CM loop, the carrier's DM and CM loops, the VCM follower (D3) | >= 45 deg | 83.6-95.6, 80.6-85.4, 65.4-105.7, 90.1-90.7 deg | S3 | met |
-| the bias core's positive loop (D3) | largest loop gain <= -3 dB | -5.0 to -4.2 dB | S3 | met |
-| chopper on-resistance at the corners (R1) | CH_in <= 100 ohm, change <= 10; CH_vir <= 300; CH_fb path <= 1500 | 20.8-43.5 ohm, 1.8-5.0; 90.2-228.6; 947-1381 ohm | S3 | met |
-| comparator duty error at +-95 % / +-93 % of the carrier (R2) | <= 2 % | 0.39-2.44 % / 0.38-1.34 % | S3 | missed at ss_cold +-95 %, listed |
-| input common-mode margin of A2 / the comparator at ss_cold (R15) | >= 0.05 V | 0.06 / 0.15 V | S3 | met |
-| start: PVDD ramp with AVDD at 0 / AVDD dropout / RST_N at four CLK phases (R12) | output average <= 100 mV; peak PVDD current <= 50 / 1500 / 1500 mA | 0 mV, 4.9-19.6 mA / 38.5-179.8 mV, 659-694 mA / 121.9-1100.8 mV, 655-697 mA (ss_cold) | S3 | PVDD ramp met; dropout and RST_N phases missed at ss_cold, listed |
-| CH_in's bootstrap at the first chop, ss_cold (D6) | >= 0.9 of the second chop's | 0.837 | S3 | missed, listed |
-| carrier's differential mean at 25 us, with mismatch (R10) | <= 1 mV | 3.2 to 26.8 mV | S3 | missed, listed |
-| level-shifter edges missed, every corner and at ss_cold with PVDD 5.6 V | 0 | 0 | S3 | met |
-| least time from a chop to an output edge, idle / 0.5 W (R4) | >= 5 ns | 92.8 to 109.9 ns / 21.3 to 33.3 ns | S3 | met |
-| PWM loop measured in a whole-circuit transient at 0.5 W (D4; `make loopgain`, not CI) | >= 45 deg | 59.8 deg at tt, 56.7 at ff_cold (A1 schematic, 2026-12-22) | H (docs/review.md) | met, out of CI |
+| row | limit | figure | status |
+|---|---|---|---|
+| A1 alone, gain at 20 kHz, extracted (signoff/a1.toml) | 11.3 to 12.1 dB | 11.44 to 11.79 dB | met |
+| error budget: CH_fb path / CH_in mismatch after chopping, A1's chopped CMRR | <= 3.51 / 1.97 ohm, >= 83.98 dB | 0.69-2.44 / 0.035-0.123 ohm, 102.0-112.8 dB | met |
+| the psrr record's floor (D9) | >= 89 dB | 84.8 to 107.0 dB | missed at ss_cold sample 2 and ss_hot, listed |
+| skew asymmetry of the two chop directions (R7), with mismatch | <= 0.3 ns | 0.036 to 0.154 ns (0.035 to 0.223) | met |
+| device stress: CH_fb gate drive (D1) | <= 5.5 V | 4.12-4.96 V at 0.5 W, 4.16 V idle at tt | met |
+| device stress: g5v0d10v5 gate drive, fb_chopper and the bridge | <= 5.6 V | 4.53-5.53 V at 0.5 W, 5.03 V idle at tt | met |
+| device stress: 1.8 V devices of the bootstrapped switches | <= 1.95 V | 2.17-2.22 V at 0.5 W, 2.07 V idle at tt | missed, listed |
+| stability of A2's CM loop, the carrier's DM and CM loops, the VCM follower (D3) | >= 45 deg | 83.6-95.6, 80.6-85.4, 65.4-105.6, 90.1-90.7 deg | met |
+| the bias core's positive loop (D3) | largest loop gain <= -3 dB | -5.0 to -4.2 dB | met |
+| chopper on-resistance (R1) | CH_in <= 100 ohm, change <= 10; CH_vir <= 300; CH_fb path <= 1500 | 20.8-43.5 ohm, 1.8-5.0; 90.2-228.6; 947-1381 ohm | met |
+| comparator duty error at +-95 % / +-93 % of the carrier (R2) | <= 2 % | 0.20-0.96 % / 0.13-0.85 % | met |
+| input common-mode margin of A2 / the comparator (R15) | >= 0.05 V | 0.06-0.12 / 0.15-0.35 V | met |
+| start: PVDD ramp with AVDD at 0 / AVDD dropout / RST_N at four CLK phases (R12) | output average <= 100 mV | 0.0003 mV / 75.0-106.9 mV / 35.6-35.9 mV | AVDD dropout missed at ss_cold, listed |
+| start: peak PVDD current, the same three | <= 50 / 1500 / 1500 mA | 1.1-4.2 / 570-623 / 427-428 mA | met |
+| CH_in's bootstrap at the first chop, ss_cold (D6) | >= 0.9 of the second chop's | 1.0001 | met |
+| carrier's differential mean at 25 us, with mismatch (R10) | <= 1 mV | 7.9 to 22.7 mV | missed, listed |
+| level-shifter edges missed, every corner and at ss_cold with PVDD 5.6 V | 0 | 0 | met |
+| least time from a chop to an output edge, idle / 0.5 W (R4) | >= 5 ns | 92.7 to 110.4 ns / 17.4 to 32.6 ns | met |
+| chop half-periods not 10.5 CLK periods, psrr and power runs | 0 | 0 | met |
+| PWM loop measured in a whole-circuit transient at 0.5 W (D4; `make loopgain`, not CI) | >= 45 deg | 59.8 deg at tt, 56.7 at ff_cold (A1 schematic, 2026-12-22) | met, out of CI (listed) |
 
 ## Use
 
