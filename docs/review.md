@@ -60,9 +60,9 @@ commit named where it matters); **A1**, `signoff run signoff/a1.toml` at commit 
 | D7 | A1's gain in place is 42 dB | figures (benches/loops.sp, H, five corners) | loop gain 95.6-98.6 dB at 217 Hz, 82.2-84.5 dB at 1 kHz (plan >= 75), 39.2-44.6 dB at 20 kHz (gain error < 0.1 dB); the virtual-ground residue at 20 kHz and 0.5 W 1.24 mV at tt, 1.68 mV at ff_cold (-57 and -54 dB under the input); docs/design.md | limits no row: not changed |
 | D8 | carrier_mean unmet | stays listed | docs/design.md: what the mean costs in modulation range | unmet, listed |
 | D9 | the PSRR figure sits on its record's floor | measure.py prints floor_db (the 40 and 60 kHz bins) beside psrr_db in every psrr run; row psrr_floor (>= 89 dB); cause found by ripple-off runs; issue 12: the psrr bench at reltol 3e-4 | H: ripple-off tt records 4.3-8.1 uV at reltol 1e-3, 0.14-0.24 uV at 1e-4; RT1 (docs/runtime.md) at tt sample 1: floor 81.1 dB at 1e-3 (PSRR 95.4 dB, 14 dB under the floor: no measurement), 98.0 at 3e-4 (PSRR 85.75 dB, a measurement), 101.9-106.8 at 1e-4 (86.5-86.9 dB); S9 at every corner and sample; S10 (reltol 3e-4, 1 ns) at tt, ss_cold, ss_hot, ff_cold: floors 84.8-98.5 dB, under 89 at ss_cold sample 2 and ss_hot; F5 (5 ns cap): 81.2-92.4 dB; BY1/BY2 (ngspice's bypass at 3e-4): 75.8-91.5 dB, not kept | the floor cleared at tt; psrr_floor stays listed until every psrr run of the sign-off clears 89 dB |
-| D10 | operating points only by the transient fallback | the two undefined reset states fixed (the replica lanes' own AVDD UVLO; A1's CM control tied to O1 in reset), and every whole-circuit bench starts from power-up (benches/inc/board.sp; E3) | docs/design.md (the latch table from P1); E3a/E3b; PW4, SQ5 and every whole-circuit run of S9 reach their operating point directly or by dynamic gmin stepping (their logs) | fixed: no transient fallback |
+| D10 | operating points only by the transient fallback | the two undefined reset states fixed (the replica lanes' own AVDD UVLO; A1's CM control tied to O1 in reset), and every whole-circuit bench starts from power-up (benches/inc/board.sp; E3) | docs/design.md (the latch table from P1); E3a/E3b; PW4, SQ5 and every whole-circuit run of S9 and S11 reach their operating point directly or by dynamic gmin stepping (their logs) | fixed: no transient fallback |
 | D11 | ideal clock and control drive, few wire loads | every whole-circuit deck drives CLK, RST_N and DIV20 through 200 ohm with 0.5 ns edges (and a clkduty parameter); jurlo.spice loads CLK, EN, CHOP, CHOPLV/B, PWM/B and each bridge output (1 pF to its pad); hbridge its power-gate buses; a1_core's own nets from its extraction | the benches; S3 | done |
-| D12 | gain and PSRR fail at ff_hot | cause: CH_vir's bootstrap drooping at ff, 85 C (a1_bsw's lvt pfets leaked); those pfets standard-threshold; CH_fb kept inside the rails (D1) | chop_ron at ff_hot: CH_in 31.4-38.0, CH_vir 162.8-177.1 ohm (were 2727 ohm and 90.8 kohm); S3 at ff_hot: gain 12.145 dB, PSRR 83.0 / 86.8 dB on floors of 86.3 / 90.1 dB; PW4 at ff_hot: gain 12.144 dB, efficiency 85.5 %; S9 at ff_hot | gain and PSRR met at ff_hot |
+| D12 | gain and PSRR fail at ff_hot | cause: CH_vir's bootstrap drooping at ff, 85 C (a1_bsw's lvt pfets leaked); those pfets standard-threshold; CH_fb kept inside the rails (D1) | chop_ron at ff_hot: CH_in 31.4-38.0, CH_vir 162.8-177.1 ohm (were 2727 ohm and 90.8 kohm); S3 at ff_hot: gain 12.145 dB, PSRR 83.0 / 86.8 dB on floors of 86.3 / 90.1 dB; PW4 at ff_hot: gain 12.144 dB, efficiency 85.5 %; S9 at ff_hot; S11 at ff_hot: gain 12.144 dB, PSRR 86.49 / 88.33 dB on floors of 106.95 / 100.01 dB (measurements) | gain and PSRR met at ff_hot |
 | D13 | the carrier follows CLK's duty | a coupling-cap carrier was built and removed it, but cost the whole circuit's PSRR (57.4 dB at tt), so it is not kept | rows gain_20k_clkduty and efficiency_clkduty (48 and 52 %, tt and ss_hot): with the coupling caps 12.169/12.170 dB and 86.86/86.85 % at tt, 12.208/12.211 dB and 84.55/84.54 % at ss_hot (H); S3 has the figures of the carrier as it stands | open, listed (clk-duty); the CLK pin accepts 50 +- 0.1 % |
 
 ## The review of the revisions after the second cut (issue 12, cases E1-E5)
@@ -75,5 +75,5 @@ Runs named here are docs/design.md's (P1, E3a/E3b, RT1, PW4, SQ5, MD5) and S9, t
 | E1 | a servo in place of the leak cannot settle in time | not in this issue: the carrier's PI servo is issue 13's | | open (issue 13; signoff/pending: carrier_mean, clk-duty) |
 | E2 | the servo's own offset and cold start land on the mean | not in this issue: issue 13 | | open (issue 13) |
 | E3 | the stalls that a uic start should avoid were uic starts | the power-up start was run on the revised cells at the stalled points before the benches moved to it: E3a (the psrr deck, 16 us, ss_cold, both samples) and E3b (seq_avdd at tt), both by dynamic gmin stepping and run through; then every whole-circuit bench starts from power-up (benches/inc/board.sp) | E3a/E3b (docs/design.md); the logs of PW4, SQ5 and S9's whole-circuit runs: no "transient fallback" note | done |
-| E4 | the run-time target needs about 7x, not 3x | the floor-proof setting measured first, then the step cap and trtol at reltol 1e-4 and 3e-4, and the device count (`make runtime`, tools/runtime.py); the psrr bench at reltol 3e-4 | docs/runtime.md (RT1, RT2, F5, S9's CI time): 44.4 minutes of CPU at tt for the chosen setting, against the aim of 12; RT2's 5 ns cap, the fastest at tt, left floors of 81.2-92.4 dB at three corners (F5) and is not kept; the same deck takes 2.5x the CPU on the slower of this workplace's machines (T1 against H1); ngspice's bypass: 0.42-0.93x the CPU of the power, idle and sequencing benches with their figures within 0.5 % (BY1, BY2), taken there, and the psrr floor down to 75.8 dB, so not taken in psrr | setting chosen; the aim is not reached, and CI does not fit a 2-core machine (docs/runtime.md) |
+| E4 | the run-time target needs about 7x, not 3x | the floor-proof setting measured first, then the step cap and trtol at reltol 1e-4 and 3e-4, and the device count (`make runtime`, tools/runtime.py); the psrr bench at reltol 3e-4 | docs/runtime.md (RT1, RT2, F5, S9's CI time): 44.4 minutes of CPU at tt for the chosen setting, against the aim of 12; RT2's 5 ns cap, the fastest at tt, left floors of 81.2-92.4 dB at three corners (F5) and is not kept; the same deck takes 2.5x the CPU on the slower of this workplace's machines (T1 against H1); ngspice's bypass: 0.42-0.93x the CPU of the power, idle and sequencing benches with their figures within 0.5 % (BY1, BY2), taken there, and the psrr floor down to 75.8 dB, so not taken in psrr; S11, `.ci/run` on a clean clone of cf92d6b: 81 minutes and 573 minutes of CPU on 8 cores of the faster machine | setting chosen; the aim is not reached, and CI fits 120 minutes only on 8 cores of the faster machines, not on the slower ones nor on 2 cores (docs/runtime.md) |
 | E5 | a 45-55 % CLK duty defeats the release sequence | not in this issue: issue 13 (the release here is synchronised to CLK, with EN 3 CLK periods after the carrier's start) | | open (issue 13) |
