@@ -23,7 +23,7 @@ Xdut inp inn clk rst_n div20 outp outn avdd 0 pvdd pgnd jurlo
 .option reltol=3e-4
 * KLU: the same figures to 5 digits in ~18 % less CPU on the whole circuit (idle bench at tt, tool notes); CI time
 .option klu
-* no bypass here, unlike the other whole-circuit benches: it lowered this record's floor by up to 10 dB
+* no bypass here, unlike the other whole-circuit benches: it lowered this record's floor by up to 10.4 dB
 * (docs/runtime.md, BY1 and BY2)
 .control
 save v(outp) v(outn) v(pvdd_src) v(xdut.choplv) v(xdut.trip) v(xdut.trin)

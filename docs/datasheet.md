@@ -162,7 +162,7 @@ Locked (signoff/jurlo.limits.toml): the binding rows, the stretch rows and the g
 | psrr_217 | PSRR at 217 Hz, stretch | >= 100 dB, stretch | 94.124 dB at ff_cold | 94.124 to 102.32 dB (5 points) | model (parameters from block simulations at the corner; THD+N includes the model's noise estimate) | missed at tt, ss_hot, ff_cold (stretch: gates nothing) | S11 |
 | psrr_20k_tt | PSRR at 20 kHz, mean of the two samples at tt | none (recorded) | 91.59 dB at tt (mean of 2 samples) | 91.59 to 91.59 dB (1 point) | transistors, A1 extracted | recorded | S11 |
 | psrr_20k_model_tt | the model's PSRR at 20 kHz, mean of the two samples at tt | none (recorded) | 98.175 dB at tt (mean of 2 samples) | 98.175 to 98.175 dB (1 point) | model (parameters from block simulations at the corner; THD+N includes the model's noise estimate) | recorded | S11 |
-| psrr_20k_model_gap_db | model against transistors: PSRR at 20 kHz at tt | <= 3 dB | 6.5855 dB at tt | - | psrr_20k_model_tt: model (parameters from block simulations at the corner; THD+N includes the model's noise estimate); psrr_20k_tt: transistors, A1 extracted | unmet (missed); pending: 17.10 dB against 3 in run S9 | S11 |
+| psrr_20k_model_gap_db | model against transistors: PSRR at 20 kHz at tt | <= 3 dB | 6.5855 dB at tt | - | psrr_20k_model_tt: model (parameters from block simulations at the corner; THD+N includes the model's noise estimate); psrr_20k_tt: transistors, A1 extracted | unmet (missed); pending: 6.59 dB against 3 in S11, the model's 98.175 dB at tt against the transistors' 91.59 dB, a mean of two bounds | S11 |
 
 ### The project's rows
 
@@ -236,7 +236,7 @@ Rows listed in signoff/pending, each with its reason's first clause:
 - `jurlo:spec:stress_lv_power`: unmet: 2.169-2.215 V at the five corners in S11, worst at ss_cold across 1.8 V devices inside the bootstrapped switches, limit 1.95 V
 - `jurlo:spec:stress_lv_idle`: unmet: 2.0705 V at tt in S11, the same switch nodes as stress_lv_power
 - `jurlo:spec:seq_avdd_out_avg`: unmet at ss_cold: 106.92 mV in S11, 330.2 mV in S9 and 107.0 mV in SQ5 over a two-carrier-period window when AVDD returns after a 3 us dropout with ...
-- `jurlo:goals:psrr_20k_model_gap_db`: unmet: 17.10 dB against 3 in run S9
+- `jurlo:goals:psrr_20k_model_gap_db`: unmet: 6.59 dB against 3 in S11, the model's 98.175 dB at tt against the transistors' 91.59 dB, a mean of two bounds
 - `jurlo:faults:hb_dead_time_resistor`: a listed miss: with the bridge's dead-time resistors ten times too long, the bridge's dead time grows from 4.6 to 25 ns and the model's THD+N at 1 ...
 
 Other open items in signoff/pending:

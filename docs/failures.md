@@ -475,10 +475,10 @@ A2 CMFB failure below is not shown either.
   floor's cost. The ff runs were stopped. Cause not analysed; the bench is back at the 1 ns cap. Lesson: a step setting chosen at one corner on one circuit
   does not carry to the others.
 - **CI on commit 6918fe7 did not end within its 7200 s (stop 15).** Cause: the content is S10's (ten 75 us psrr
-  runs at reltol 3e-4, five power runs, idle, twelve sequencing runs, the model and its fault reruns), about 780
-  minutes of CPU on the faster of this workplace's 8-core machines, and CI ran it on a machine about 2.75x slower
+  runs at reltol 3e-4, five power runs, idle, twelve sequencing runs, the model and its fault reruns), an estimated
+  780 minutes of CPU on the faster of this workplace's 8-core machines (from BY1's runs at tt and S11), and CI ran it on a machine about 2.75x slower
   a core (the A1 sign-off's DRC took 33 s there against 12 s here; runs T1 and H1 give 2.5x for the same deck,
-  docs/runtime.md). On such a machine the content needs about 240 minutes on 8 cores. Fix, in part: ngspice's
+  docs/runtime.md). On such a machine the content would need about 240 minutes on 8 cores (an estimate, not run). Fix, in part: ngspice's
   bypass in the power, idle and sequencing benches (0.42-0.93x their CPU, figures within 0.5 %; runs BY1, BY2);
   not in the psrr bench, where it lowered the floor to 75.8 dB. That is not enough for the slower machine, nor
   for 2 cores: what is left is a circuit change (fewer devices in the drivers and replicas) or a cheaper psrr

@@ -167,8 +167,8 @@ cut to 30 us (`tools/runtime.py run ... --stop 30u`, reltol 3e-4, 1 ns cap, trto
 os.wait4), took 31.4 minutes of CPU on one 8-core machine (L2 512 KiB a core, L3 8 MiB; four such runs side by
 side, run T1) and 12.6 minutes on another (L2 1 MiB a core, L3 32 MiB; five side by side, run H1), both for
 106773 timepoints: the count is the same to the last point, so the difference is the machine's, 17.6 against 7.1
-ms a timepoint. S10's psrr runs (95-110 minutes of CPU each, above) ran on the slower kind; on the faster kind the
-same run takes 38.5 minutes (run BY1 below). CI's machine at stop 15 was of the slower kind, or slower.
+ms a timepoint. S10's psrr runs (95-110 minutes of CPU each, above) took 2.5-2.9x BY1's 38.5 minutes for the same run at tt
+on the faster kind (below), as a machine of the slower kind would. CI's machine at stop 15 was of the slower kind, or slower.
 
 `.option bypass=1` (ngspice skips a device's evaluation when its terminal voltages have not moved beyond the
 tolerances since the last iteration; off by default in ngspice 45) on the same 30 us deck (H1's machine, side by
@@ -216,8 +216,9 @@ with bypass) with shared/ beside it and an empty HOME, timed by `/usr/bin/time -
 (H1's), 2026-12-24 00:46-02:07 UTC, nothing else running but BY2's last sequencing run in its first nine minutes:
 **1 h 21 min 5 s of wall time**, exit 0 (SIGNOFF PASS for a1, SIGNOFF OPEN for jurlo with every failure on
 signoff/pending), `make test` 4858 s of it (the jurlo spec check 3992 s, its faults 769 s), 33967 s of user and
-386 s of system CPU: **573 minutes of CPU**. The ten psrr runs took 36 minutes of wall time each, eight side by
-side and then two beside the power runs, so they are about two thirds of the CPU. Every PSRR, floor and
+386 s of system CPU: **573 minutes of CPU**. The first eight psrr runs took 36 minutes of wall time side by side, the two of
+ff_hot ran after them beside the power runs; from those wall times (CPU per run not read) the ten are about
+two thirds of the CPU. Every PSRR, floor and
 chop figure repeats S10's to the digit where both ran; no run needed the transient fallback.
 
 What that means for CI's machine:
