@@ -232,3 +232,10 @@ The options left, none of them a solver setting that keeps the psrr floor (RT1, 
 in the drivers and replicas (hbridge 228, fb_chopper 375 of the 1113 kit devices); a bridge and driver that switch
 in fewer steps (the average step of 0.2-0.3 ns is set by the edges of the gate chains); a psrr record that needs
 less than 75 us. No row of the lock leaves CI.
+
+Run S12, the same on a clean clone of commit b56a12b (S11's circuits and benches; docs, pending reasons and one
+bench comment changed), on the same machine with nothing else running, 2026-12-24 02:49-04:24 UTC, timed by
+`time` around `/usr/bin/time -v`: **1 h 34 min 25 s of wall time**, exit 0, `make test` 5665 s (the jurlo spec
+check 4633 s, its faults 933 s), 39716 s of user and 446 s of system CPU: **669 minutes of CPU**, 17 % more than
+S11 for figures equal to the digit (PSRR, gain, efficiency, seq_avdd). So the same content on the same machine
+varies by a sixth run to run; on 2 cores S12's CPU needs at least 335 minutes.
