@@ -32,7 +32,7 @@ extracted, or A1 alone extracted.
 | quantity | range | note |
 |---|---|---|
 | AVDD | 1.7 to 1.9 V | |
-| PVDD | 4.5 to 5.5 V | the stress rows allow 0.1 V of ripple above it |
+| PVDD | 4.5 to 5.5 V | the stress rows allow 0.1 V of ripple above it. The MIM capacitors on PVDD-referred nets (the feedback chopper's sense capacitors and the bridge's dead-time capacitors) see PVDD or more, the sense capacitors about PVDD + 0.2 V, past the kit's 5.0 V MIM range at nominal and high PVDD. No row checks them. |
 | temperature | -40 to 85 C | |
 | load | 8 ohm in series with 44 uH, OUTP to OUTN | abs(Z) at 20 kHz is 9.73 ohm |
 | input | differential, common mode 0.9 V +- 0.2 V, 100 ohm a side | the PSRR benches short both inputs through the 100 ohm to 0.9 V |
