@@ -51,7 +51,7 @@ Pins: `jurlo INP INN CLK RST_N DIV20 OUTP OUTN AVDD AGND PVDD PGND`. DIV20 (divi
 **Run S11** (the figures below): `.ci/run` on a clean clone of commit cf92d6b with shared/ beside it and an empty
 HOME, 8 cores, 2026-12-24: exit 0, SIGNOFF PASS for a1, SIGNOFF OPEN for jurlo (every failure is on
 signoff/pending), 81 minutes of wall time and 573 minutes of CPU (docs/runtime.md; run S12, the same on commit b56a12b, took 94
-minutes and 669 minutes of CPU for the same figures). Five corners (tt; ss_cold: ss,
+minutes and 669 minutes of CPU, and run S13, on commit 68b1b3b, 120 minutes and 889, for the same figures). Five corners (tt; ss_cold: ss,
 1.7 V, 4.5 V, -40 C, res and cap high; ss_hot: the same at 85 C; ff_cold: ff, 1.9 V, 5.5 V, -40 C, low; ff_hot:
 the same at 85 C), two fixed-seed mismatch samples a corner where a row has them, A1 extracted in every
 whole-circuit bench, every whole-circuit bench from power-up; no run needed ngspice's transient fallback.

@@ -239,3 +239,11 @@ bench comment changed), on the same machine with nothing else running, 2026-12-2
 check 4633 s, its faults 933 s), 39716 s of user and 446 s of system CPU: **669 minutes of CPU**, 17 % more than
 S11 for figures equal to the digit (PSRR, gain, efficiency, seq_avdd). So the same content on the same machine
 varies by a sixth run to run; on 2 cores S12's CPU needs at least 335 minutes.
+
+Run S13, the same on a clean clone of commit 68b1b3b (S12's content with one datasheet note), on an 8-core
+machine of this workplace (Xeon at 2.60 GHz) with nothing else running, 2026-12-24 16:18-18:18 UTC, timed by
+`time`: **120 min 0 s of wall time**, exit 0, `make test` 7194 s (the jurlo spec check 6441 s, its faults 664 s;
+A1's spec check 56 s and its DRC 12 s, against the 55 s and 12 s of stop 15's
+session machine), 52989 s of user and 342 s of system CPU: **889 minutes of CPU**, 33 %
+more than S12 for figures equal to S11's to the digit (PSRR, gain, efficiency, seq_avdd). This run reached
+CI's 120 minutes even on 8 cores; on 2 cores its CPU needs at least 445 minutes.
