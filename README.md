@@ -61,8 +61,8 @@ SIGNOFF PASS.
 PSRR: of the ten transistor figures, the two at ff_hot measure (their 20 kHz bin 20.5 and 11.7 dB above the floor
 bins); the other eight bound the PSRR rather than measure it (seven within 10 dB of their floor, ss_hot sample 1's
 bin 11.5 dB under it): the floor is the solver's (review D9), and the setting that clears it everywhere does not
-fit CI (psrr_floor, signoff/pending). CI's time: 81 minutes on the faster of this workplace's 8-core machines; it
-does not fit the slower ones (2.5-2.75x a core) nor a 2-core machine (docs/runtime.md).
+fit CI (psrr_floor, signoff/pending). CI's time: 81-120 minutes on the faster of this workplace's 8-core machines (S11 to S13,
+at the limit in S13); it does not fit the slower ones (2.5-2.75x a core) nor a 2-core machine (docs/runtime.md).
 
 The specification's rows (signoff/jurlo.limits.toml), run S11:
 

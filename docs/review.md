@@ -75,5 +75,5 @@ Runs named here are docs/design.md's (P1, E3a/E3b, RT1, PW4, SQ5, MD5) and S9, t
 | E1 | a servo in place of the leak cannot settle in time | not in this issue: the carrier's PI servo is issue 13's | | open (issue 13; signoff/pending: carrier_mean, clk-duty) |
 | E2 | the servo's own offset and cold start land on the mean | not in this issue: issue 13 | | open (issue 13) |
 | E3 | the stalls that a uic start should avoid were uic starts | the power-up start was run on the revised cells at the stalled points before the benches moved to it: E3a (the psrr deck, 16 us, ss_cold, both samples) and E3b (seq_avdd at tt), both by dynamic gmin stepping and run through; then every whole-circuit bench starts from power-up (benches/inc/board.sp) | E3a/E3b (docs/design.md); the logs of PW4, SQ5 and S9's whole-circuit runs: no "transient fallback" note | done |
-| E4 | the run-time target needs about 7x, not 3x | the floor-proof setting measured first, then the step cap and trtol at reltol 1e-4 and 3e-4, and the device count (`make runtime`, tools/runtime.py); the psrr bench at reltol 3e-4 | docs/runtime.md (RT1, RT2, F5, S9's CI time): 44.4 minutes of CPU at tt for the chosen setting, against the aim of 12; RT2's 5 ns cap, the fastest at tt, left floors of 81.2-92.4 dB at three corners (F5) and is not kept; the same deck takes 2.5x the CPU on the slower of this workplace's machines (T1 against H1); ngspice's bypass: 0.42-0.93x the CPU of the power, idle and sequencing benches with their figures within 0.5 % (BY1, BY2), taken there, and the psrr floor down to 75.8 dB, so not taken in psrr; S11, `.ci/run` on a clean clone of cf92d6b: 81 minutes and 573 minutes of CPU on 8 cores of the faster machine | setting chosen; the aim is not reached, and CI fits 120 minutes only on 8 cores of the faster machines, not on the slower ones nor on 2 cores (docs/runtime.md) |
+| E4 | the run-time target needs about 7x, not 3x | the floor-proof setting measured first, then the step cap and trtol at reltol 1e-4 and 3e-4, and the device count (`make runtime`, tools/runtime.py); the psrr bench at reltol 3e-4 | docs/runtime.md (RT1, RT2, F5, S9's CI time): 44.4 minutes of CPU at tt for the chosen setting, against the aim of 12; RT2's 5 ns cap, the fastest at tt, left floors of 81.2-92.4 dB at three corners (F5) and is not kept; the same deck takes 2.5x the CPU on the slower of this workplace's machines (T1 against H1); ngspice's bypass: 0.42-0.93x the CPU of the power, idle and sequencing benches with their figures within 0.5 % (BY1, BY2), taken there, and the psrr floor down to 75.8 dB, so not taken in psrr; S11, `.ci/run` on a clean clone of cf92d6b: 81 minutes and 573 minutes of CPU on 8 cores of the faster machine; S13, the same on 68b1b3b: 120 minutes and 889 | setting chosen; the aim is not reached, and CI fits 120 minutes only on 8 cores of the faster machines, at the limit in S13, not on the slower ones nor on 2 cores (docs/runtime.md) |
 | E5 | a 45-55 % CLK duty defeats the release sequence | not in this issue: issue 13 (the release here is synchronised to CLK, with EN 3 CLK periods after the carrier's start) | | open (issue 13) |

@@ -222,7 +222,7 @@ two thirds of the CPU. Every PSRR, floor and
 chop figure repeats S10's to the digit where both ran; no run needed the transient fallback.
 
 What that means for CI's machine:
-- On 8 cores of the faster kind CI takes about 81 minutes, inside 120.
+- On 8 cores of the faster kind CI takes about 81 minutes, inside 120 (S13, below, took 120 on the same kind).
 - On 8 cores of the slower kind (2.5-2.75x a core, runs T1 and H1 and stop 15's A1 times) the same CPU is
   1430-1580 minutes there, about 180-200 minutes of wall time: **CI does not fit the slower machine**.
 - On 2 cores it needs at least 287 minutes on the faster kind and over 700 on the slower: **CI does not fit a
@@ -242,8 +242,8 @@ varies by a sixth run to run; on 2 cores S12's CPU needs at least 335 minutes.
 
 Run S13, the same on a clean clone of commit 68b1b3b (S12's content with one datasheet note), on an 8-core
 machine of this workplace (Xeon at 2.60 GHz) with nothing else running, 2026-12-24 16:18-18:18 UTC, timed by
-`time`: **120 min 0 s of wall time**, exit 0, `make test` 7194 s (the jurlo spec check 6441 s, its faults 664 s;
-A1's spec check 56 s and its DRC 12 s, against the 55 s and 12 s of stop 15's
-session machine), 52989 s of user and 342 s of system CPU: **889 minutes of CPU**, 33 %
-more than S12 for figures equal to S11's to the digit (PSRR, gain, efficiency, seq_avdd). This run reached
-CI's 120 minutes even on 8 cores; on 2 cores its CPU needs at least 445 minutes.
+`time`: **120 min 0 s of wall time**, exit 0, `make test` 7194 s (the jurlo spec check 6441 s, its faults
+664 s; A1's spec check 56 s and its DRC 12 s, as the 55 s and 12 s of the faster kind), 52989 s of user and
+342 s of system CPU: **889 minutes of CPU**, 33 % more than S12 for figures equal to S11's to the digit (PSRR,
+gain, efficiency, seq_avdd). The faster kind's 8 cores then reached CI's 120 minutes too; on 2 cores S13's CPU
+needs at least 445 minutes.
