@@ -51,7 +51,7 @@ Pins: `jurlo INP INN CLK RST_N DIV20 OUTP OUTN AVDD AGND PVDD PGND`. DIV20 (divi
 **Run S11** (the figures below): `.ci/run` on a clean clone of commit cf92d6b with shared/ beside it and an empty
 HOME, 8 cores, 2026-12-24: exit 0, SIGNOFF PASS for a1, SIGNOFF OPEN for jurlo (every failure is on
 signoff/pending), 81 minutes of wall time and 573 minutes of CPU (docs/runtime.md; run S12, the same on commit b56a12b, took 94
-minutes and 669 minutes of CPU, and run S13, on commit 68b1b3b, 120 minutes and 889, for the same figures). Five corners (tt; ss_cold: ss,
+minutes and 669 minutes of CPU, run S13, on commit 68b1b3b, 120 minutes and 889, and run S14, on commit 379b3a1, 88 minutes and 637, for the same figures). Five corners (tt; ss_cold: ss,
 1.7 V, 4.5 V, -40 C, res and cap high; ss_hot: the same at 85 C; ff_cold: ff, 1.9 V, 5.5 V, -40 C, low; ff_hot:
 the same at 85 C), two fixed-seed mismatch samples a corner where a row has them, A1 extracted in every
 whole-circuit bench, every whole-circuit bench from power-up; no run needed ngspice's transient fallback.
@@ -61,7 +61,7 @@ SIGNOFF PASS.
 PSRR: of the ten transistor figures, the two at ff_hot measure (their 20 kHz bin 20.5 and 11.7 dB above the floor
 bins); the other eight bound the PSRR rather than measure it (seven within 10 dB of their floor, ss_hot sample 1's
 bin 11.5 dB under it): the floor is the solver's (review D9), and the setting that clears it everywhere does not
-fit CI (psrr_floor, signoff/pending). CI's time: 81-120 minutes on the faster of this workplace's 8-core machines (S11 to S13,
+fit CI (psrr_floor, signoff/pending). CI's time: 81-120 minutes on the faster of this workplace's 8-core machines (S11 to S14,
 at the limit in S13); it does not fit the slower ones (2.5-2.75x a core) nor a 2-core machine (docs/runtime.md).
 
 The specification's rows (signoff/jurlo.limits.toml), run S11:

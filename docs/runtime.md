@@ -241,9 +241,18 @@ S11 for figures equal to the digit (PSRR, gain, efficiency, seq_avdd). So the sa
 varies by a sixth run to run; on 2 cores S12's CPU needs at least 335 minutes.
 
 Run S13, the same on a clean clone of commit 68b1b3b (S12's content with one datasheet note), on an 8-core
-machine of this workplace (Xeon at 2.60 GHz) with nothing else running, 2026-12-24 16:18-18:18 UTC, timed by
+machine of this workplace (Xeon at 2.60 GHz) with nothing else running, 2026-12-24 16:12-18:12 UTC, timed by
 `time`: **120 min 0 s of wall time**, exit 0, `make test` 7194 s (the jurlo spec check 6441 s, its faults
 664 s; A1's spec check 56 s and its DRC 12 s, as the 55 s and 12 s of the faster kind), 52989 s of user and
 342 s of system CPU: **889 minutes of CPU**, 33 % more than S12 for figures equal to S11's to the digit (PSRR,
 gain, efficiency, seq_avdd). The faster kind's 8 cores then reached CI's 120 minutes too; on 2 cores S13's CPU
 needs at least 445 minutes.
+
+Run S14, the same on a clean clone of commit 379b3a1 (S13's content with docs mended), laid as CI lays it
+(shared/ copied beside, HOME empty, CI=true, the session's environment otherwise kept; S13 ran under `env -i`
+with PATH, HOME and the kit's variables only), on the same machine with nothing else running, 2026-12-24
+18:18-19:46 UTC, timed by `time`: **87 min 54 s of wall time**, exit 0, `make test` 5273 s (the jurlo spec check
+4558 s, its faults 624 s; A1's spec check 57 s), 37983 s of user and 234 s of system CPU: **637 minutes of CPU**,
+for figures equal to S11's to the digit (PSRR, gain, efficiency, seq_avdd). Over S11 to S14 the same content
+took 573-889 CPU-minutes on this machine kind; the cause of S13's excess was not found. On 2 cores S14's CPU
+needs at least 318 minutes.
